@@ -1,0 +1,31 @@
+* Common-mode feedback amplifier
+.subckt cmfb out_p out_n sink_p sink_n vref nbias vdd vss
+
+* Output sense and divider
+XRsense_p out_p sense vss rppd w=1u l=76u                    ; about 20 kOhm, light load on RL
+XRsense_n out_n sense vss rppd w=1u l=76u                    ; about 20 kOhm, light load on RL
+XRsense_b sense vss vss rppd w=1u l=47.5u                    ; divides the output CM by 0.555
+
+* Reference divider
+XRref_t vref ref_div vss rppd w=0.5u l=152u                  ; same ratio as the sense divider
+XRref_b ref_div vss vss rppd w=0.5u l=190u                   ; 180 kOhm in all, light load on vref
+
+* Error pair tail bias
+XMNbias tail_gate nbias vss vss sg13_lv_nmos w=4u l=2u ng=1  ; half the core current
+XMPdiode tail_gate tail_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMPtail tail tail_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1   ; 1:1, about 23 uA at tt
+
+* Error pair
+XMPsense mirror sense tail vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; bulk at vdd raises the sources for drain headroom
+XMPref sink_gate ref_div tail vdd sg13_lv_pmos w=8u l=0.5u ng=2     ; drives the sinks, so sense up pulls them up
+XMNload mirror mirror vss vss sg13_lv_nmos w=1.5u l=1u ng=1         ; sink current density
+XMNout sink_gate mirror vss vss sg13_lv_nmos w=1.5u l=1u ng=1       ; sink current density
+
+* Output sinks
+XMsink_p sink_p sink_gate vss vss sg13_lv_nmos w=40u l=1u ng=8       ; Vgs near 0.45 V keeps the error pair saturated
+XMsink_n sink_n sink_gate vss vss sg13_lv_nmos w=40u l=1u ng=8       ; Vgs near 0.45 V keeps the error pair saturated
+
+* Wire estimates
+Cwire_sense sense vss 10f                                    ; wire estimate
+Cwire_gate sink_gate vss 20f                                 ; wire estimate, both sinks
+.ends cmfb

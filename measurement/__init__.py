@@ -1,0 +1,1 @@
+"""JOIDS measurements"""

@@ -1,0 +1,133 @@
+"""Bench script and harness tests"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measurement.bandwidth import corner_frequency
+from measurement.loop import margin
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# bandwidth
+
+@pytest.mark.parametrize("pole", [180e6, 260e6])
+def test_single_pole_corner(pole):
+    print(f"single pole at {pole / 1e6:.0f} MHz")
+    frequency = np.logspace(6, 10, 161)
+    gain = 4.0 / (1 + 1j * frequency / pole)
+    assert corner_frequency(frequency, gain) == pytest.approx(pole, rel=0.01)
+
+
+def test_corner_never_reached_fails():
+    print("a flat response has no corner")
+    frequency = np.logspace(6, 8, 21)
+    with pytest.raises(ValueError, match="never falls"):
+        corner_frequency(frequency, np.full(frequency.size, 4.0))
+
+
+# loop gain
+
+def test_two_pole_margin():
+    print("two-pole loop with a known margin")
+    frequency = np.logspace(3, 10, 701)
+    s = 1j * frequency
+    loop = 1000 / ((1 + s / 40e3) * (1 + s / 60e6))
+    unity, phase_margin = margin(frequency, loop)
+    expected_unity = 40e6 * 0.83
+    exact = np.abs(1000 / ((1 + 1j * unity / 40e3) * (1 + 1j * unity / 60e6)))
+    assert exact == pytest.approx(1.0, rel=0.02)
+    expected = 180 - np.degrees(np.arctan(unity / 40e3) + np.arctan(unity / 60e6))
+    assert phase_margin == pytest.approx(expected, abs=0.3)
+    assert unity == pytest.approx(expected_unity, rel=0.3)
+
+
+def test_dead_loop_fails():
+    print("a loop below unity at DC is dead")
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(ValueError, match="dead"):
+        margin(frequency, 0.5 / (1 + 1j * frequency / 1e6))
+
+
+def test_positive_feedback_fails():
+    print("a loop with inverted sign is refused")
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(ValueError, match="not negative"):
+        margin(frequency, -100 / (1 + 1j * frequency / 1e6))
+
+
+# probed harness against the product
+
+def subcircuits(*paths):
+    found = {}
+    for path in paths:
+        body = None
+        for raw in Path(path).read_text().splitlines():
+            line = re.split(r"[;$]", raw)[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                body = found.setdefault(words[1].lower(), {"ports": [w.lower() for w in words[2:] if "=" not in w],
+                                                           "lines": []})
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body is not None:
+                body["lines"].append([w.lower() for w in words if "=" not in w])
+    return found
+
+
+LEAVES = ("lo_buffer", "mixer_quad", "rf_bias", "ds_pairs", "ds_tails", "ds_loads", "cmfb", "cgm_bias")
+
+
+def flatten(cells, name, prefix="", nets=None):
+    """Leaf pins and zero-volt probe shorts of a parent, its child parents expanded."""
+    cell = cells[name]
+    nets = nets or {port: port for port in cell["ports"]}
+    pins, shorts = [], []
+    for words in cell["lines"]:
+        connect = [nets.get(net, prefix + net) for net in words[1:]]
+        if words[0].startswith("x") and words[-1] in LEAVES:
+            pins += [(words[-1], index, net) for index, net in enumerate(connect[:-1])]
+        elif words[0].startswith("x") and words[-1] in cells:
+            child = cells[words[-1]]
+            inner_pins, inner_shorts = flatten(cells, words[-1], prefix + words[0] + ".",
+                                               dict(zip(child["ports"], connect[:-1])))
+            pins += inner_pins
+            shorts += inner_shorts
+        elif words[0].startswith("v"):
+            shorts.append((connect[0], connect[1]))
+    return pins, shorts
+
+
+def signatures(pins, shorts, ports):
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for first, second in shorts:
+        parent[root(first)] = root(second)
+    groups = {}
+    for cell, index, net in pins:
+        groups.setdefault(root(net), set()).add((cell, index))
+    for port in ports:
+        groups.setdefault(root(port), set()).add(("port", port))
+    return sorted(sorted(group) for group in groups.values())
+
+
+def test_probed_harness_matches_channel():
+    print("comparing the probed harness with joids_i and transconductor")
+    product = subcircuits(ROOT / "circuits/joids_i.sp", ROOT / "circuits/transconductor.sp",
+                          *[ROOT / f"circuits/{cell}.sp" for cell in LEAVES])
+    harness = dict(product)
+    harness.update(subcircuits(ROOT / "benches/joids_i_probed.inc"))
+    ports = product["joids_i"]["ports"]
+    expected = signatures(*flatten(product, "joids_i"), ports)
+    probed = signatures(*flatten(harness, "joids_i_probed"), ports)
+    assert probed == expected

@@ -1,0 +1,222 @@
+"""Measurement module tests"""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measurement import rawfile, spectrum, twotone
+
+LOW, HIGH = 10e6, 11e6
+WINDOW = 1e-6
+CASES = Path(__file__).parent / "cases"
+
+
+def two_tone(a1, a3, a5=0.0, amplitude=10e-3, second=None, points=20000, delay=0.0):
+    second = amplitude if second is None else second
+    time = np.linspace(0, 1.05 * WINDOW, points)
+    x = amplitude * np.cos(2 * np.pi * LOW * (time - delay)) + second * np.cos(2 * np.pi * HIGH * (time - delay))
+    return time, a1 * x + a3 * x ** 3 + a5 * x ** 5
+
+
+def write_raw(path, names, columns, flags="real"):
+    columns = [np.asarray(column) for column in columns]
+    lines = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Binary:")
+    if flags == "complex":
+        table = np.column_stack([np.column_stack([c.real, c.imag]) for c in columns])
+    else:
+        table = np.column_stack(columns)
+    Path(path).write_bytes(("\n".join(lines) + "\n").encode() + table.astype("<f8").tobytes())
+
+
+# raw reader
+
+def test_raw_round_trip(tmp_path):
+    print("reading a synthetic real raw file")
+    time = np.linspace(0, 1e-6, 101)
+    path = tmp_path / "a.raw"
+    write_raw(path, ["time", "v(out)"], [time, np.sin(time * 1e6)])
+    plot = rawfile.read_one(path)
+    assert np.allclose(plot["time"], time)
+    assert np.allclose(plot["V(OUT)"], np.sin(time * 1e6))
+
+
+def test_raw_complex(tmp_path):
+    print("reading a synthetic complex raw file")
+    frequency = np.array([1e6, 2e6, 3e6], dtype=complex)
+    value = np.array([1 + 2j, 3 - 4j, -5j])
+    path = tmp_path / "ac.raw"
+    write_raw(path, ["frequency", "v(out)"], [frequency, value], flags="complex")
+    plot = rawfile.read_one(path)
+    assert plot.complex
+    assert np.allclose(plot["v(out)"], value)
+
+
+def test_raw_truncated_fails(tmp_path):
+    print("cutting a raw file short")
+    time = np.linspace(0, 1e-6, 101)
+    path = tmp_path / "cut.raw"
+    write_raw(path, ["time", "v(out)"], [time, time])
+    blob = path.read_bytes()
+    path.write_bytes(blob[:-9])
+    with pytest.raises(rawfile.RawFileError, match="truncated"):
+        rawfile.read(path)
+
+
+@pytest.mark.parametrize("damage", ["missing", "empty", "garbled"])
+def test_raw_bad_input_fails(tmp_path, damage):
+    print(f"reading a {damage} raw file")
+    path = tmp_path / "bad.raw"
+    if damage == "empty":
+        path.write_bytes(b"")
+    elif damage == "garbled":
+        path.write_bytes(b"Title: x\nPlotname: y\nFlags: real\nNo. Variables: two\nNo. Points: 3\nVariables:\n")
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(path)
+
+
+def test_raw_from_ngspice(tmp_path):
+    print("reading and cutting a raw file written by ngspice")
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    deck = (CASES / "rc_step.sp").read_text()
+    (tmp_path / "rc_step.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    plot = rawfile.read_one(tmp_path / "rc_step.raw")
+    time, out = plot["time"], plot["v(out)"]
+    expected = 1 - np.exp(-time / 1e-9)
+    assert np.max(np.abs(out - expected)) < 2e-3
+    blob = (tmp_path / "rc_step.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(blob[: len(blob) // 2])
+    with pytest.raises(rawfile.RawFileError, match="truncated"):
+        rawfile.read(tmp_path / "cut.raw")
+
+
+# spectrum
+
+def test_peak_amplitude_and_phase():
+    print("measuring a known tone on a nonuniform grid")
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate(([0.0, WINDOW], rng.uniform(0, WINDOW, 30000))))
+    signal = 0.3 * np.cos(2 * np.pi * 20e6 * time + 0.4) + 0.05
+    value = spectrum.phasors(time, signal, 0.0, 5e-7, [20e6])[0]
+    assert abs(abs(value) - 0.3) < 1e-4
+    assert abs(np.angle(value) - 0.4) < 1e-3
+
+
+def test_incoherent_window_fails():
+    print("refusing a window with a partial period")
+    time, signal = two_tone(1.0, 0.0)
+    with pytest.raises(spectrum.WindowError):
+        spectrum.phasors(time, signal, 0.0, 0.95e-6, [LOW])
+
+
+def test_window_outside_record_fails():
+    print("refusing a window past the record")
+    time, signal = two_tone(1.0, 0.0)
+    with pytest.raises(spectrum.WindowError):
+        spectrum.phasors(time, signal, 0.5e-6, 1e-6, [LOW])
+
+
+# two-tone products
+
+def test_cubic_gain_im3_and_intercept():
+    print("synthetic cubic: a1 = 4, a3 = -20")
+    a1, a3, amplitude = 4.0, -20.0, 10e-3
+    time, output = two_tone(a1, a3, amplitude=amplitude)
+    tones = twotone.measure(time, output, 0.0, WINDOW, LOW, HIGH, amplitude)
+    assert abs(tones.gain - (a1 + 9 / 4 * a3 * amplitude ** 2)) < 1e-6
+    assert abs(tones.im3 - 3 / 4 * abs(a3) * amplitude ** 3) < 1e-9
+    assert tones.cubic() == pytest.approx(3 / 4 * a3, rel=1e-4)
+
+    runs = [twotone.measure(*two_tone(a1, a3, amplitude=a)[0:2], 0.0, WINDOW, LOW, HIGH, a) for a in (6e-3, 12e-3)]
+    result = twotone.fit(runs)
+    assert result.a1 == pytest.approx(a1, rel=1e-6)
+    assert result.a3 == pytest.approx(a3, rel=1e-4)
+    assert result.oip3 == pytest.approx(a1 * np.sqrt(4 / 3 * a1 / abs(a3)), rel=1e-4)
+    assert result.slope == pytest.approx(3.0, abs=0.01)
+    assert result.slope_ok
+
+
+def test_factor_of_two_caught():
+    print("a peak amplitude is neither RMS nor one-sided")
+    time, output = two_tone(1.0, 0.0, amplitude=0.2)
+    tones = twotone.measure(time, output, 0.0, WINDOW, LOW, HIGH, 0.2)
+    assert abs(abs(tones.fundamental_low) - 0.2) < 1e-6
+    assert abs(abs(tones.fundamental_low) - 0.2 / np.sqrt(2)) > 0.05
+    assert abs(abs(tones.fundamental_low) - 0.1) > 0.05
+
+
+def test_swapped_tone_pair_caught():
+    print("unequal tones put each product on its own side")
+    a3, first, second = -20.0, 10e-3, 4e-3
+    time, output = two_tone(1.0, a3, amplitude=first, second=second)
+    tones = twotone.measure(time, output, 0.0, WINDOW, LOW, HIGH, first)
+    assert abs(tones.im3_low) == pytest.approx(3 / 4 * abs(a3) * first ** 2 * second, rel=1e-4)
+    assert abs(tones.im3_high) == pytest.approx(3 / 4 * abs(a3) * first * second ** 2, rel=1e-4)
+    with pytest.raises(ValueError, match="out of order"):
+        twotone.measure(time, output, 0.0, WINDOW, HIGH, LOW, first)
+
+
+def test_sign_of_cubic_survives_delay():
+    print("a delayed compressive cubic keeps its sign")
+    time, output = two_tone(4.0, 30.0, delay=2e-9)
+    tones = twotone.measure(time, output, 0.0, WINDOW, LOW, HIGH, 10e-3)
+    assert tones.cubic() == pytest.approx(3 / 4 * 30.0, rel=0.02)
+
+
+def test_fifth_order_fit():
+    print("cubic plus fifth order over three amplitudes")
+    a1, a3, a5 = 4.0, -20.0, 3000.0
+    runs = []
+    for amplitude in (4e-3, 8e-3, 12e-3):
+        time, output = two_tone(a1, a3, a5, amplitude=amplitude)
+        runs.append(twotone.measure(time, output, 0.0, WINDOW, LOW, HIGH, amplitude))
+    result = twotone.fit(runs)
+    assert result.a3 == pytest.approx(a3, rel=1e-3)
+    assert result.a5 == pytest.approx(a5, rel=1e-2)
+    assert result.a1 == pytest.approx(a1, rel=1e-6)
+
+    naive = twotone.fit(runs[-1:] + runs[:1])
+    assert naive.a3 == pytest.approx(result.a3, rel=1e-6)
+
+
+def test_fifth_order_slope_refused():
+    print("a cancelled cubic leaves a fifth-order slope")
+    runs = []
+    for amplitude in (6e-3, 12e-3):
+        time, output = two_tone(4.0, -0.01, 3000.0, amplitude=amplitude)
+        runs.append(twotone.measure(time, output, 0.0, WINDOW, LOW, HIGH, amplitude))
+    result = twotone.fit(runs)
+    assert result.slope > 4.0
+    assert not result.slope_ok
+
+
+def test_fit_needs_two_amplitudes():
+    print("one amplitude is no fit")
+    time, output = two_tone(4.0, -20.0)
+    run = twotone.measure(time, output, 0.0, WINDOW, LOW, HIGH, 10e-3)
+    with pytest.raises(twotone.FitError):
+        twotone.fit([run])
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_best_code_either_order(order):
+    print(f"best code with OIP3 {order} over the codes")
+    a3_values = [-20.0, -12.0, -10.0, -8.0, -6.0, -4.0, -3.0, -2.0]
+    if order == "falling":
+        a3_values = [-20.0, -2.0, -3.0, -4.0, -6.0, -8.0, -10.0, -12.0]
+    intercepts = {code: twotone.Intercept(4.0, a3, 0.0, 3.0) for code, a3 in enumerate(a3_values)}
+    assert twotone.best_code(intercepts) == (7 if order == "rising" else 1)
+
+
+def test_best_code_skips_bad_slope():
+    print("a sweet spot with a bad slope is refused")
+    intercepts = {0: twotone.Intercept(4.0, -20.0, 0.0, 3.0),
+                  3: twotone.Intercept(4.0, -5.0, 0.0, 3.1),
+                  4: twotone.Intercept(4.0, -0.5, 0.0, 4.2)}
+    assert twotone.best_code(intercepts) == 3
