@@ -23,6 +23,10 @@ CLN out_n 0 0.5p
 
 .options method=gear reltol=1e-4
 .tran {ramp/500} {ramp+5u} 0 {ramp/200}
+
+* injector and bias diode at the end of the ramp
+.meas tran startup_a find @n.xdut.xbias.xmskick.nsg13_lv_nmos[ids] at={ramp+4u}
+.meas tran core_a find @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids] at={ramp+4u}
 .control
 save v(out_p) v(out_n) i(v.xdut.vtailm) @n.xdut.xbias.xmskick.nsg13_lv_nmos[ids] @n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
 run
@@ -30,13 +34,7 @@ let tail = 1e6*i(v.xdut.vtailm)
 let last = length(tail) - 1
 let tail_ua = tail[last]
 let out_cm = (v(out_p)[last]+v(out_n)[last])/2
-let kick = 1e6*@n.xdut.xbias.xmskick.nsg13_lv_nmos[ids]
-let core = 1e6*@n.xdut.xbias.xmn2.nsg13_lv_nmos[ids]
-let kick_ua = kick[last]
-let kick_share_pct = 100*kick[last]/core[last]
 echo "tail_ua = $&tail_ua"
 echo "out_cm_v = $&out_cm"
-echo "startup_ua = $&kick_ua"
-echo "startup_share_pct = $&kick_share_pct"
 .endc
 .end

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measurement.auxdc import odd_terms, optimum
 from measurement.bandwidth import corner_frequency
 from measurement.loop import margin
 
@@ -131,3 +132,44 @@ def test_probed_harness_matches_channel():
     expected = signatures(*flatten(product, "joids_i"), ports)
     probed = signatures(*flatten(harness, "joids_i_probed"), ports)
     assert probed == expected
+
+
+def test_harness_check_sees_a_miswire(tmp_path):
+    print("a swapped sink pair in the harness must be seen")
+    product = subcircuits(ROOT / "circuits/joids_i.sp", ROOT / "circuits/transconductor.sp",
+                          *[ROOT / f"circuits/{cell}.sp" for cell in LEAVES])
+    text = (ROOT / "benches/joids_i_probed.inc").read_text()
+    wrong = tmp_path / "wrong.inc"
+    wrong.write_text(text.replace("XCM out_p out_n sink_p sink_n", "XCM out_p out_n sink_n sink_p"))
+    harness = dict(product)
+    harness.update(subcircuits(wrong))
+    ports = product["joids_i"]["ports"]
+    assert signatures(*flatten(harness, "joids_i_probed"), ports) != signatures(*flatten(product, "joids_i"), ports)
+
+
+# auxiliary optimum
+
+@pytest.mark.parametrize("cubic, expected", [
+    ([-30.0, -10.0, -2.0, 2.0, 5.0, 6.0, 6.0, 6.0], 2.5),
+    ([-30.0, 10.0, 12.0, 14.0, 15.0, 15.0, 15.0, 15.0], 0.75),
+])
+def test_optimum_interpolates_first_crossing(cubic, expected):
+    print(f"crossing expected at code {expected}")
+    currents = [40e-6 * code for code in range(8)]
+    code, current = optimum(currents, cubic)
+    assert code == pytest.approx(expected)
+    assert current == pytest.approx(40e-6 * expected)
+
+
+def test_optimum_out_of_range():
+    print("no crossing inside the DAC range")
+    assert optimum([40e-6 * code for code in range(8)], [-30.0 + code for code in range(8)]) is None
+
+
+def test_odd_terms_of_known_curve():
+    print("fifth-order fit returns a1 and a3")
+    drive = np.linspace(-0.04, 0.04, 17)
+    output = 0.01 + 4.0 * drive + 3.0 * drive ** 2 - 30.0 * drive ** 3 + 500.0 * drive ** 5
+    a1, a3 = odd_terms(drive, output)
+    assert a1 == pytest.approx(4.0, rel=1e-9)
+    assert a3 == pytest.approx(-30.0, rel=1e-6)

@@ -1,0 +1,84 @@
+JOIDS operating point
+.include benches/joids_i_probed.inc
+.param brk = 0
+.param inj = 0
+
+* supply ramp, code 4, clock parked, pins at rest
+VDD vdd 0 PWL(0 0 1u {vdd})
+VCP clk_src_p 0 PWL(0 0 1u {vdd})
+VCN clk_src_n 0 0
+RCP clk_src_p clk_p 50
+RCN clk_src_n clk_n 50
+VA0 aux0 0 0
+VA1 aux1 0 0
+VA2 aux2 0 PWL(0 0 1u {vdd})
+RSP tap rf_p 50
+RSN tap rf_n 50
+RTAP tap vcm 1m
+
+* four thermal voltages at the run temperature
+BKT four_vt 0 V = 4*1.380649e-23*(temper + 273.15)/1.602177e-19
+
+XDUT rf_p rf_n vcm clk_p clk_n aux0 aux1 aux2 out_p out_n vdd 0 joids_i_probed
+CLP out_p 0 0.5p
+CLN out_n 0 0.5p
+
+* settle from a ramp, then read the last point
+.options method=gear reltol=1e-4
+.tran 5n 4u 0 10n
+.control
+save all @n.xdut.xtails.xtm.nsg13_lv_pmos[vdss] @n.xdut.xtails.xu2a.nsg13_lv_pmos[vdss]
++ @n.xdut.xpairs.xmp.nsg13_lv_pmos[vdss] @n.xdut.xpairs.xap.nsg13_lv_pmos[vdss]
++ @n.xdut.xcm.xmsink_p.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmsink_n.nsg13_lv_nmos[vdss]
+run
+let last = length(time) - 1
+
+* common mode against the reference
+let out_cm = (v(out_p)[last] + v(out_n)[last])/2
+let vref = v(xdut.vref)[last]
+let vcm_node = v(vcm)[last]
+echo "out_cm_v = $&out_cm"
+echo "vref_v = $&vref"
+echo "vcm_v = $&vcm_node"
+
+* sinks
+let sink_p_ua = 1e6*i(v.xdut.vbrkp)[last]
+let sink_n_ua = 1e6*i(v.xdut.vbrkn)[last]
+let tail_ua = 1e6*i(v.xdut.vtailm)[last]
+let aux_ua = 1e6*i(v.xdut.vtaila)[last]
+let sink_share = (sink_p_ua + sink_n_ua)/(tail_ua + aux_ua)
+let sink_p_margin = v(out_p)[last] - @n.xdut.xcm.xmsink_p.nsg13_lv_nmos[vdss][last]
+let sink_n_margin = v(out_n)[last] - @n.xdut.xcm.xmsink_n.nsg13_lv_nmos[vdss][last]
+echo "sink_p_ua = $&sink_p_ua"
+echo "sink_n_ua = $&sink_n_ua"
+echo "sink_share = $&sink_share"
+let sink_p_vds = v(out_p)[last]
+echo "sink_p_vds_v = $&sink_p_vds"
+let sink_margin = sink_p_margin
+if sink_n_margin < sink_p_margin
+  let sink_margin = sink_n_margin
+end
+echo "sink_margin_v = $&sink_margin"
+
+* tails
+let tail_main_vds = v(vdd)[last] - v(xdut.tail_main_src)[last]
+let tail_main_margin = tail_main_vds - @n.xdut.xtails.xtm.nsg13_lv_pmos[vdss][last]
+let tail_aux_vds = v(vdd)[last] - v(xdut.xtails.d2)[last]
+let tail_aux_margin = tail_aux_vds - @n.xdut.xtails.xu2a.nsg13_lv_pmos[vdss][last]
+echo "tail_ua = $&tail_ua"
+echo "aux_ua = $&aux_ua"
+echo "tail_main_margin_v = $&tail_main_margin"
+echo "tail_aux_margin_v = $&tail_aux_margin"
+
+* pairs
+let main_vsd = v(xdut.tail_main)[last] - v(out_p)[last]
+let main_margin = main_vsd - @n.xdut.xpairs.xmp.nsg13_lv_pmos[vdss][last]
+let aux_vsd = v(xdut.tail_aux)[last] - v(out_p)[last]
+let aux_margin = aux_vsd - @n.xdut.xpairs.xap.nsg13_lv_pmos[vdss][last]
+echo "main_margin_v = $&main_margin"
+echo "aux_vsd_v = $&aux_vsd"
+let aux_budget = aux_vsd - v(four_vt)[last] - 0.05
+echo "aux_margin_v = $&aux_margin"
+echo "aux_budget_margin_v = $&aux_budget"
+.endc
+.end

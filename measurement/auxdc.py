@@ -1,0 +1,59 @@
+"""Auxiliary pair optimum from the DC sweep"""
+
+import numpy as np
+
+from . import rawfile
+from .bench import guarded, report, run_folder
+from .twotone import Intercept
+
+ORDER = 5
+
+
+def odd_terms(drive, output):
+    """a1 and a3 of a fifth-order polynomial fitted to a transfer curve."""
+    coefficients = np.polynomial.polynomial.polyfit(drive, output, ORDER)
+    return coefficients[1], coefficients[3]
+
+
+def optimum(currents, cubic):
+    """Interpolated code and current where the cubic term changes sign, first crossing from the off code."""
+    for code in range(len(cubic) - 1):
+        low, high = cubic[code], cubic[code + 1]
+        if low == 0:
+            return float(code), float(currents[code])
+        if np.sign(low) != np.sign(high):
+            fraction = low / (low - high)
+            return code + fraction, currents[code] + fraction * (currents[code + 1] - currents[code])
+    return None
+
+
+def main():
+    plots = rawfile.read(run_folder() / "aux_dc.raw")
+    if len(plots) != 8:
+        raise ValueError(f"expected 8 codes in aux_dc.raw, found {len(plots)}")
+
+    # fit each code
+    currents, linear, cubic = [], [], []
+    for code, plot in enumerate(plots):
+        drive = plot["v(v-sweep)"]
+        output = plot["v(out_p)"] - plot["v(out_n)"]
+        a1, a3 = odd_terms(drive, output)
+        middle = int(np.argmin(np.abs(drive)))
+        currents.append(plot["i(vtaila)"][middle])
+        linear.append(a1)
+        cubic.append(a3)
+        report(f"i_aux_c{code}_ua", 1e6 * currents[-1])
+        report(f"a1_c{code}", a1)
+        report(f"a3_c{code}", a3)
+        report(f"oip3_dc_c{code}_dbv", Intercept(a1, a3, 0.0, 3.0).oip3_dbv)
+
+    # place the optimum against the DAC range
+    found = optimum(currents, cubic)
+    report("opt_in_range", 0 if found is None else 1)
+    if found is not None:
+        report("code_opt", found[0])
+        report("i_aux_opt_ua", 1e6 * found[1])
+
+
+if __name__ == "__main__":
+    guarded(main)
