@@ -5,12 +5,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/joids.toml
 CORNER ?= tt
 
-.PHONY: all check test signoff pending channel sim plots clean
+.PHONY: all check test signoff pending channel sim crossings clean
 
 all:
 	$(PYTHON) -m compileall -q measurement tests
 
-check: all test signoff pending
+check: all test pending signoff
 
 test:
 	$(PYTHON) -m pytest -v tests
@@ -28,8 +28,9 @@ channel:
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-plots:
-	$(PYTHON) -m measurement.plots
+crossings:
+	$(SIGNOFF) sim benches/crossings.toml oppoint startup cmfb_loop bandwidth twotone channel noise \
+		--corner ff_hot_low,ss_bcs,ff_wcs -j 8
 
 clean:
 	rm -rf build

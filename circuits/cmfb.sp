@@ -12,7 +12,7 @@ XRref_b ref_div vss vss rppd w=0.5u l=190u                   ; 180 kOhm in all, 
 
 * Error pair tail bias
 XMNbias tail_gate nbias vss vss sg13_lv_nmos w=4u l=2u ng=1  ; half the core current
-XMPdiode tail_gate tail_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+XMPdiode tail_gate tail_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1        ; mirror input for XMPtail, long L for matching
 XMPtail tail tail_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1   ; 1:1, about 23 uA at tt
 
 * Error pair

@@ -65,16 +65,23 @@ The start-up bench read the injector's current by a device probe, which is an er
 planted fault removes the injector, and a crash is no catch. The injector current is now a
 ``.meas`` that the bench may fail, so the row fails on the tail current alone.
 
-OIP3 improvement short in the cold (open)
------------------------------------------
-The optimum auxiliary current falls from code 2.7 at tt to about code 1 at ss_cold and ff_cold,
-and past code 7 at ss_hot. In the cold, code 1 cancels so deeply that the fifth order sets its
-slope (refused), and code 2 over-cancels, so the improvement is 3.0 dB at ss_cold and 3.2 dB at
-ff_cold. The optimum current must track temperature more closely than the constant-gm bias does,
-or the DAC step must be finer near the cold end.
+OIP3 improvement short in the cold
+----------------------------------
+With a 40 uA DAC unit the optimum auxiliary current fell near code 1 at ss_cold and ff_cold. Code 1
+cancelled so deeply that the fifth order set its slope and it was refused, and code 2
+over-cancelled, so the improvement was 3.0 dB at ss_cold and 3.2 dB at ff_cold. The unit is
+20 uA, which puts the cold optimum near code 2, and the two-tone amplitudes are 4 and 8 mV, where
+the fifth order moves the slope less. The improvement is now 5.1 dB or more at the four corners.
+The optimum still lies past code 7 at ss_hot, where code 7 gives 5.9 dB.
+
+OIP3 improvement short at fast, hot and low supply (open)
+--------------------------------------------------------
+At ff, 85 C and 1.08 V, a crossing corner run outside CI, the main pair's a3 with the auxiliary
+pair off is about twice that of the other corners, and the largest code cancels only 64% of it,
+so the improvement is 1.8 dB. The auxiliary pair there has only 20 mV of Vsd over its budget.
 
 Noise over the limit (open)
 ---------------------------
-The input-referred noise at 1 MHz is 6.7 nV/rtHz at tt. Flicker noise of the 240/0.3 um main
-pair gives about 5.3 nV of it, and the thermal floor near 20 MHz is 3.8 nV. Both the main pair's
+The input-referred noise at 1 MHz is 6.1 nV/rtHz at tt. Flicker noise, mostly of the 240/0.3 um
+main pair, adds about 5 nV in quadrature to a thermal floor of about 3.5 nV, read at 100 MHz. Both the main pair's
 gate area and its gm must grow, which moves the baseband capacitance and the auxiliary sizing.

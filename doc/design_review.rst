@@ -24,8 +24,8 @@ signoff/joids.toml`` on this commit, at the four corners of the sign-off configu
      - Sense and reference pass through the same rppd ratio (0.555) before the PMOS error pair.
      - ``cmfb_loop`` at every corner; ``oppoint`` prints the output common mode, the reference
        and each sink's Vds and current.
-     - Crossover found at all four corners, phase margin 73.7 to 82.5 deg. Output common mode
-       within 3 mV of vref at tt and ss_hot.
+     - Crossover found at all four corners, phase margin 74.3 to 84.1 deg. Output common mode
+       within 7 mV of vref at every corner.
    * - R2
      - A one-sided CMFB against a common mode that follows temperature cut the sinks off at
        ff_cold and pushed them toward triode at ss_hot.
@@ -33,35 +33,35 @@ signoff/joids.toml`` on this commit, at the four corners of the sign-off configu
      - vref comes from a replica branch (tail-type PMOS into rppd) with a PMOS clamp, so the
        sinks carry a share of the branch current at every corner.
      - ``oppoint`` at all four corners; goal ``oppoint.sink_p_margin_v`` at least 0.
-     - Sink share 0.18 (ss_cold) to 0.37 (ff_cold), sink Vds minus Vdsat 0.19 V or more.
+     - Sink share 0.15 (ss_cold) to 0.35 (ff_cold), sink Vds minus Vdsat 0.199 V or more.
    * - R3
      - Hold-mode mixer gain differs from 2/pi, so gain must be taken at the pins.
      - high
      - ``channel`` divides the output IF bin by the pins' RF bin, both by FFT.
      - ``channel`` at every corner prints ``pin_mv``; model comparison comes with the model.
-     - Pin amplitude 6.69 mV of an 8.94 mV source at tt. Model row pending.
+     - Pin amplitude 6.71 mV of an 8.94 mV source at tt. Model row pending.
    * - R4
      - An auxiliary pair at 4% of the current cancels only a third of a3.
      - high
-     - Auxiliary pair 175/0.3 um a side, DAC unit 40 uA, DC sweep of the transfer at every code.
+     - Auxiliary pair 175/0.3 um a side, DAC unit 20 uA, DC sweep of the transfer at every code.
      - ``aux_dc`` at every corner prints a1, a3 and the optimum current against the DAC range.
-     - The a3 zero lies at code 2.7 at tt, near 1 in the cold, and past code 7 at ss_hot
-       (``opt_in_range`` 0). See C3.
+     - The a3 zero lies at code 5.3 at tt, 2.3 at ss_cold and 1.9 at ff_cold, and past code 7 at
+       ss_hot (``opt_in_range`` 0, a printed-only row). See C3.
    * - R5
      - The auxiliary pair's drain capacitance was left out of the output pole.
      - medium
      - Budget 1.0 pF a side.
      - ``bandwidth`` at every corner.
-     - 317 MHz (ss_cold) to 427 MHz on the schematic. The extracted core comes with the layout.
+     - 313 MHz (ss_cold) to 420 MHz on the schematic. The extracted core comes with the layout.
    * - R6
      - Fifth order and a single-amplitude search can pick a sweet spot that is not an intercept,
        and a stale run can pass.
      - high
-     - Two amplitudes (6 and 12 mV a tone), OIP3 from the fitted cubic term, slope within
+     - Two amplitudes (4 and 8 mV a tone), OIP3 from the fitted cubic term, slope within
        3 +- 0.3 dB/dB, fresh runs only, floor shown from a linear network.
      - ``twotone`` at every corner; unit tests of the fit with a known fifth-order term.
-     - Slope refuses code 3 at tt and code 1 in the cold. Floor more than 160 dB under the best
-       code at every corner.
+     - Slope refuses codes 5 and 6 at tt and code 2 in the cold. Floor more than 127 dB under
+       the best code at every corner.
    * - R7
      - A tail sized at ss_cold leaves saturation at ss_hot.
      - medium
@@ -83,25 +83,27 @@ signoff/joids.toml`` on this commit, at the four corners of the sign-off configu
      - low
      - The source's centre tap must carry no DC.
      - ``channel`` prints the shift of ``vcm`` with the source attached.
-     - Shift below 1 nV at tt.
+     - Shift of about 1 nV at tt.
    * - C1
      - At ss_hot the output common mode of 0.58 V left the auxiliary pair about 0.06 V of Vsd.
      - high
      - The vref replica is clamped by a PMOS diode, so the hot common mode is 0.42 V.
      - ``oppoint`` at all four corners; goal ``oppoint.aux_budget_margin_v`` (auxiliary Vsd less
        4kT/q and 50 mV of swing) at least 0.
-     - Auxiliary Vsd 0.27 V at ss_hot, budget margin 0.097 V.
+     - Auxiliary Vsd 0.24 V at ss_hot, margin 0.070 V over the budget. At the crossing corner
+       ff_hot_low the margin is 0.020 V.
    * - C2
      - An AC-coupled LNA leaves the pins and pair gates without DC bias.
      - high
      - The leaf ``rf_bias`` ties each pin to ``vcm`` through 5 kOhm of rppd.
      - ``channel_ac`` with 10 pF coupling and the source's tap at ground; goals on its
        conversion gain (at least 8 dB) and on the pins' DC error (at most 10 mV).
-     - See the README results table.
+     - Conversion gain 12.03 dB at tt and 11.15 dB at ss_hot. Pins within 9 uV of vcm.
    * - C3
      - The plan's 30% residual a3 gives 3.0 dB of OIP3 improvement, not 4 dB.
      - high
      - Budget below 23% for the code error and all other sources together.
      - ``twotone`` at every corner; ``aux_dc`` prints where the optimum falls in the DAC range.
-     - Holds for the plan. The tt improvement is 8.8 dB, but the cold corners miss 4 dB because
-       their optimum falls near code 1, so the row is pending.
+     - Holds for the plan. With a 40 uA unit the cold optimum fell near code 1 and the cold
+       corners gave 3.0 and 3.2 dB. With a 20 uA unit the improvement is 5.1 dB (ff_cold) to
+       9.2 dB (tt). The crossing corner ff_hot_low gives 1.8 dB and is listed as pending.
