@@ -37,7 +37,7 @@ reset
 ac dec 40 1k 10g
 let ix = (i(v.xdut.vbrkp)+i(v.xdut.vbrkn))/2
 let current_gain = ix/(1-ix)
-let loop = (ac1.voltage_gain*current_gain-1)/(ac1.voltage_gain+current_gain+2)
-write cmfb_loop.raw loop
+let voltage_gain = ac1.voltage_gain
+write cmfb_loop.raw voltage_gain current_gain
 .endc
 .end

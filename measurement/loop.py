@@ -6,6 +6,13 @@ from . import rawfile
 from .bench import guarded, report, run_folder
 
 
+def combine(voltage_gain, current_gain):
+    """Loop gain from the voltage- and current-injection ratios at one break (Middlebrook, Tian)."""
+    voltage_gain = np.asarray(voltage_gain)
+    current_gain = np.asarray(current_gain)
+    return (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+
+
 def margin(frequency, loop):
     """Unity-gain frequency and phase margin of a negative-feedback loop gain (positive at DC)."""
     frequency = np.asarray(frequency, dtype=float)
@@ -28,7 +35,7 @@ def margin(frequency, loop):
 def main():
     plot = rawfile.read_one(run_folder() / "cmfb_loop.raw")
     frequency = plot["frequency"].real
-    loop = plot["loop"]
+    loop = combine(plot["voltage_gain"], plot["current_gain"])
     report("dc_gain_db", 20 * np.log10(abs(loop[0])))
     unity, phase_margin = margin(frequency, loop)
     report("ugf_mhz", unity / 1e6)

@@ -1,6 +1,10 @@
 """Bench script and harness tests"""
 
+import os
 import re
+import shutil
+import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +12,8 @@ import pytest
 
 from measurement.auxdc import odd_terms, optimum
 from measurement.bandwidth import corner_frequency
-from measurement.loop import margin
+from measurement import rawfile, trim
+from measurement.loop import combine, margin
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -44,6 +49,20 @@ def test_two_pole_margin():
     expected = 180 - np.degrees(np.arctan(unity / 40e3) + np.arctan(unity / 60e6))
     assert phase_margin == pytest.approx(expected, abs=0.3)
     assert unity == pytest.approx(expected_unity, rel=0.3)
+
+
+def test_two_injections_recover_known_loop(tmp_path):
+    print("voltage and current injection on a loop of known gain")
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    (tmp_path / "tian_loop.sp").write_text((ROOT / "tests/cases/tian_loop.sp").read_text())
+    subprocess.run(["ngspice", "-b", "tian_loop.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    plot = rawfile.read_one(tmp_path / "tian_loop.raw")
+    frequency = plot["frequency"].real
+    loop = combine(plot["voltage_gain"], plot["current_gain"])
+    load = 20e3 / (1 + 2j * np.pi * frequency * 20e3 * 1e-12)
+    exact = 100 * load / (load + 600) / (1 + 1j * frequency / 1e6)
+    assert np.max(np.abs(loop / exact - 1)) < 1e-3
+    assert np.max(np.abs(plot["voltage_gain"] / exact - 1)) > 0.02
 
 
 def test_dead_loop_fails():
@@ -173,3 +192,32 @@ def test_odd_terms_of_known_curve():
     a1, a3 = odd_terms(drive, output)
     assert a1 == pytest.approx(4.0, rel=1e-9)
     assert a3 == pytest.approx(-30.0, rel=1e-6)
+
+
+# code search runs
+
+def test_trim_refuses_missing_run(tmp_path):
+    print("a missing two-tone run fails the search")
+    with pytest.raises(SystemExit):
+        trim.fresh(tmp_path / "tone_c3_a8mv.raw", time.time())
+
+
+def test_trim_refuses_stale_run(tmp_path):
+    print("a run older than the search fails it")
+    path = tmp_path / "tone_c3_a8mv.raw"
+    path.write_bytes(b"")
+    old = time.time() - 3600
+    os.utime(path, (old, old))
+    with pytest.raises(SystemExit):
+        trim.fresh(path, time.time() - 60)
+
+
+def test_trim_deck_covers_every_code_and_amplitude(tmp_path, monkeypatch):
+    print("the search deck writes one run per code and amplitude")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    deck = trim.channel_deck(ROOT)
+    for code in trim.CODES:
+        for amplitude in trim.AMPLITUDES:
+            assert f"write {trim.run_name(code, amplitude)} " in deck
+    assert deck.count("\ntran ") == len(trim.CODES) * len(trim.AMPLITUDES)
