@@ -70,8 +70,8 @@ echo "aux_ua = $&aux_ua"
 echo "tail_main_margin_v = $&tail_main_margin"
 echo "tail_aux_margin_v = $&tail_aux_margin"
 
-* pairs
-let main_vsd = v(xdut.tail_main)[last] - v(out_p)[last]
+* pairs, XMP drains to out_n and XAP to out_p
+let main_vsd = v(xdut.tail_main)[last] - v(out_n)[last]
 let main_margin = main_vsd - @n.xdut.xpairs.xmp.nsg13_lv_pmos[vdss][last]
 let aux_vsd = v(xdut.tail_aux)[last] - v(out_p)[last]
 let aux_margin = aux_vsd - @n.xdut.xpairs.xap.nsg13_lv_pmos[vdss][last]

@@ -7,16 +7,17 @@ ones are also listed in ``signoff/pending``.
 LO phases overlapped at ff_cold
 -------------------------------
 The first LO chain crossed at 0.57 of VDD, so both mixer diagonals conducted together at ff_cold.
-The third-stage NMOS was cut from 5 to 4 um, which moves the crossing to 0.42 to 0.47 of VDD at
-every corner. A cut to 2.5 um was tried and dropped, because lo_p then missed 90% of VDD at
-ss_cold.
+The third-stage NMOS was cut from 5 to 4 um. The ``channel`` bench now prints the duty cycle and
+the crossing level at the quad, and ``signoff sim signoff/joids.toml channel`` at the four corners
+gives a crossing at 0.42 to 0.46 of VDD and a duty cycle of 48.1 to 49.6%. A cut to 2.5 um was
+tried in a block bench and dropped, because lo_p then missed 90% of VDD at ss_cold.
 
 Mixer gain above 0 dB
 ---------------------
-With 50 um switches the pins-to-baseband gain read +0.45 dB at ff_cold, because a low switch
-resistance loads the pins harder than it raises the baseband. The switches are 35 um (29 ohm at
-tt), which still meets the switches' 1.0 nV/rtHz noise share. ff_cold still reads +0.11 dB in the
-mixer's own bench.
+In a block bench of the mixer alone, which is not kept in the project, 50 um switches gave +0.45 dB
+from the pins to the baseband at ff_cold, because a low switch resistance loads the pins harder
+than it raises the baseband. The switches are 35 um (29 ohm at tt), which still meets the
+switches' 1.0 nV/rtHz noise share. The same bench read +0.11 dB at ff_cold with them.
 
 CMFB loop dead in the first cut
 -------------------------------
@@ -43,7 +44,8 @@ mode is 0.42 V at ss_hot. The clamp leaves only 40 mV between tt and the hot cor
 
 Main tail in triode at the first current density
 ------------------------------------------------
-At 12.5 uA/um the tail's Vdsat was 0.33 V at tt and 0.37 V at ss_hot, against 0.22 V of headroom.
+In block development runs at 12.5 uA/um the tail's Vdsat was 0.33 V at tt and 0.37 V at ss_hot,
+against 0.22 V of headroom.
 The tail density is 2 uA/um (900/0.5 um), and the pbias diode in ``cgm_bias`` is 24/0.5 um to
 match it.
 
@@ -51,7 +53,8 @@ DC sweep disagreed with the two-tone runs
 -----------------------------------------
 With the outputs held at a fixed voltage, the a3 zero fell two codes below the two-tone optimum,
 because the output's own nonlinearity was missing. ``aux_dc`` now sweeps the transconductor with
-its real loads, CMFB and bias, and its predicted OIP3 agrees with ``twotone`` within 0.3 dB at tt.
+its real loads, CMFB and bias. In the sign-off run its predicted OIP3 at tt agrees with ``twotone``
+within 0.15 dB at every code but the two beside the a3 zero, where it differs by up to 0.5 dB.
 
 Loop-gain bench could not open the loop
 ---------------------------------------

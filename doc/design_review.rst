@@ -76,8 +76,9 @@ signoff/joids.toml`` on this commit, at the four corners of the sign-off configu
        pull-up holds the core off without it.
      - ``startup`` at both ramps and every corner prints the injector current; the planted fault
        ``no_startup`` must fail the start-up row.
-     - Injector 0.27 nA at tt against 47.5 uA in the bias diode. With the fault the tail stays
-       at 0.2 to 0.3 uA after both ramps at tt.
+     - Injector 0.27 nA at tt against 47.5 uA in the bias diode. With the fault applied to a copy,
+       ``signoff sim`` of ``startup`` at tt leaves the tail at 0.2 to 0.3 uA after both ramps,
+       and the faults check of the CI run passes.
    * - R9
      - A centre tap carrying DC would pull the ``vcm`` divider.
      - low

@@ -11,6 +11,21 @@ START = 30e-9
 LENGTH = 100e-9
 
 
+def lo_phases(time, lo_p, lo_n, supply, start, length, step=0.5e-12):
+    """Duty cycle of lo_p at mid-rail and the lowest and highest level at which the phases cross."""
+    grid = np.arange(start, start + length, step)
+    positive = np.interp(grid, time, lo_p)
+    negative = np.interp(grid, time, lo_n)
+    duty = float(np.mean(positive > supply / 2))
+    difference = positive - negative
+    index = np.nonzero(np.sign(difference[:-1]) != np.sign(difference[1:]))[0]
+    if index.size < 2:
+        raise ValueError(f"the LO phases cross {index.size} times in the window, so the buffer is not switching")
+    fraction = difference[index] / (difference[index] - difference[index + 1])
+    levels = positive[index] + fraction * (positive[index + 1] - positive[index])
+    return duty, float(levels.min()), float(levels.max())
+
+
 def main():
     plot = rawfile.read_one(run_folder() / "channel.raw")
     time = plot["time"]
@@ -24,9 +39,16 @@ def main():
     report("out_mv", 1e3 * baseband)
     report("cg_db", 20 * np.log10(baseband / pin))
 
+    # check the LO phases at the quad
+    supply = corner_vdd()
+    duty, lowest, highest = lo_phases(time, plot["v(xdut.lo_p)"], plot["v(xdut.lo_n)"], supply, START, LENGTH)
+    report("lo_duty_pct", 100 * duty)
+    report("lo_cross_low_vdd", lowest / supply)
+    report("lo_cross_high_vdd", highest / supply)
+
     # average supply power over the window
     _, current = spectrum.uniform(time, plot["i(vdd)"], START, LENGTH, 2 ** 16)
-    report("power_mw", -1e3 * corner_vdd() * np.mean(current))
+    report("power_mw", -1e3 * supply * np.mean(current))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from measurement import rawfile, spectrum, twotone
+from measurement.channel import lo_phases
 
 LOW, HIGH = 10e6, 11e6
 WINDOW = 1e-6
@@ -220,3 +221,31 @@ def test_best_code_skips_bad_slope():
                   3: twotone.Intercept(4.0, -5.0, 0.0, 3.1),
                   4: twotone.Intercept(4.0, -0.5, 0.0, 4.2)}
     assert twotone.best_code(intercepts) == 3
+
+
+# LO phases
+
+def trapezoid(time, period, edge, delay, supply):
+    phase = np.mod(time - delay, period)
+    rising = np.clip(phase / edge, 0, 1)
+    falling = np.clip((phase - period / 2) / edge, 0, 1)
+    return supply * (rising - falling)
+
+
+def test_lo_crossing_levels_with_skew():
+    print("complementary LO phases with 10 ps of skew")
+    supply, period, edge = 1.2, 500e-12, 50e-12
+    time = np.arange(0, 20e-9, 0.1e-12)
+    lo_p = trapezoid(time, period, edge, 0.0, supply)
+    lo_n = supply - trapezoid(time, period, edge, 10e-12, supply)
+    duty, lowest, highest = lo_phases(time, lo_p, lo_n, supply, 5e-9, 10e-9)
+    assert duty == pytest.approx(0.5, abs=0.002)
+    assert lowest / supply == pytest.approx(0.4, abs=0.002)
+    assert highest / supply == pytest.approx(0.6, abs=0.002)
+
+
+def test_lo_stuck_fails():
+    print("a parked LO is refused by the running-LO check")
+    time = np.linspace(0, 20e-9, 1000)
+    with pytest.raises(ValueError, match="not switching"):
+        lo_phases(time, np.full(time.size, 1.2), np.zeros(time.size), 1.2, 5e-9, 10e-9)
