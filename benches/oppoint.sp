@@ -29,7 +29,7 @@ CLN out_n 0 0.5p
 .control
 save all @n.xdut.xtails.xtm.nsg13_lv_pmos[vdss] @n.xdut.xtails.xu2a.nsg13_lv_pmos[vdss]
 + @n.xdut.xpairs.xmp.nsg13_lv_pmos[vdss] @n.xdut.xpairs.xap.nsg13_lv_pmos[vdss]
-+ @n.xdut.xcm.xmsink_p.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmsink_n.nsg13_lv_nmos[vdss]
++ @n.xdut.xcm.xmsink_p.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmsink_n.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmpref.nsg13_lv_pmos[vdss]
 run
 let last = length(time) - 1
 
@@ -59,6 +59,12 @@ if sink_n_margin < sink_p_margin
   let sink_margin = sink_n_margin
 end
 echo "sink_margin_v = $&sink_margin"
+
+* error amplifier output device, which leaves saturation first when the sink gate rises
+let sink_gate = v(xdut.xcm.sink_gate)[last]
+let amp_out_margin = v(xdut.xcm.tail)[last] - sink_gate - @n.xdut.xcm.xmpref.nsg13_lv_pmos[vdss][last]
+echo "sink_gate_v = $&sink_gate"
+echo "amp_out_margin_v = $&amp_out_margin"
 
 * tails
 let tail_main_vds = v(vdd)[last] - v(xdut.tail_main_src)[last]
