@@ -2,7 +2,7 @@
 .subckt ds_pairs in_p in_n out_p out_n tail_main tail_aux vdd
 
 * main pair
-XMP out_n in_p tail_main vdd sg13_lv_pmos w=780u l=0.65u ng=78  ; gm 8 mS at 0.9 mA, gm/Id about 9.5, wide to save tail headroom
+XMP out_n in_p tail_main vdd sg13_lv_pmos w=780u l=0.65u ng=78  ; 507 um^2 against flicker, first cut's W/L per mA at 1.33 mA
 XMN out_p in_n tail_main vdd sg13_lv_pmos w=780u l=0.65u ng=78  ; matched to XMP
 
 * auxiliary pair, cross-coupled so that its signal current subtracts

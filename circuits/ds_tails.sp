@@ -2,7 +2,7 @@
 .subckt ds_tails tail_main tail_aux aux0 aux1 aux2 pbias vdd vss
 
 * main tail
-XTM tail_main pbias vdd vdd sg13_lv_pmos w=1350u l=0.5u ng=108  ; 1.8 mA at 2.0 uA/um, vdsat below the 0.22 V left at ss_hot
+XTM tail_main pbias vdd vdd sg13_lv_pmos w=1350u l=0.5u ng=108  ; 2.65 mA at 2.0 uA/um, vdsat below the 0.22 V left at ss_hot
 
 * bit drivers, aux high pulls the switch gate low
 XI0P en0 aux0 vdd vdd sg13_lv_pmos w=1u l=0.13u               ; static code input, minimum size
