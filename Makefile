@@ -5,30 +5,34 @@ SIGNOFF ?= signoff
 CONFIG := signoff/joids.toml
 CORNER ?= tt
 
-.PHONY: all check test signoff pending channel sim crossings clean
+.PHONY: all deps check test signoff pending channel sim crossings clean
 
 all:
 	$(PYTHON) -m compileall -q measurement tests
 
-check: all test pending signoff
+# install the packages that the scripts and tests import
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
-test:
+check: deps all test pending signoff
+
+test: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: deps
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-channel:
+channel: deps
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
-sim:
+sim: deps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-crossings:
+crossings: deps
 	$(SIGNOFF) sim benches/crossings.toml oppoint startup cmfb_loop bandwidth twotone channel noise \
 		--corner ff_hot_low,ss_bcs,ff_wcs -j 8
 
