@@ -16,48 +16,8 @@ AMPLITUDES = (4e-3, 8e-3)
 CODES = range(8)
 FLOOR_MARGIN_DB = 20.0
 
-SOURCE = """\
-* supply and code
-VDD vdd 0 {{vdd}}
-VA0 aux0 0 {{b0*vdd}}
-VA1 aux1 0 {{b1*vdd}}
-VA2 aux2 0 {{b2*vdd}}
-
-* clock parked
-VCP clk_src_p 0 {{vdd}}
-VCN clk_src_n 0 0
-RCP clk_src_p clk_p 50
-RCN clk_src_n clk_n 50
-
-* two tones per side behind 50 ohm, centre tap on vcm
-VP1 rf_src_p mid_p SIN(0 {{tone/2}} {low:.6g})
-VP2 mid_p tap SIN(0 {{tone/2}} {high:.6g})
-VN1 rf_src_n mid_n SIN(0 {{-tone/2}} {low:.6g})
-VN2 mid_n tap SIN(0 {{-tone/2}} {high:.6g})
-RSP rf_src_p rf_p 50
-RSN rf_src_n rf_n 50
-"""
-
-CHANNEL = """\
-RTAP tap vcm 1m
-XDUT rf_p rf_n vcm clk_p clk_n aux0 aux1 aux2 out_p out_n vdd 0 joids_i
-CLP out_p 0 0.5p
-CLN out_n 0 0.5p
-"""
-
-# A linear network of similar gain and poles shows what the simulator itself adds.
-LINEAR = """\
-VTAP tap 0 0.25
-CIP rf_p 0 1.5p
-CIN rf_n 0 1.5p
-EGM drive 0 rf_p rf_n -4.2
-RG drive out_n 630
-CGN out_n 0 1p
-EGP drive_p 0 rf_p rf_n 4.2
-RGP drive_p out_p 630
-CGP out_p 0 1p
-"""
-
+BENCH = Path("benches/twotone.sp")
+FLOOR_BENCH = Path("benches/twotone_floor.sp")
 TRAN = f"tran 0.1n {START + LENGTH:.6g} 0 0.2n"
 
 
@@ -75,35 +35,61 @@ def run_name(code, amplitude):
     return f"tone_c{code}_a{amplitude * 1e3:g}mv.raw"
 
 
-def channel_deck(root):
-    lines = ["JOIDS two-tone code search",
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {root / 'circuits' / 'transconductor.sp'}",
-             f".include {root / 'circuits' / 'joids_i.sp'}",
-             f".param tone={AMPLITUDES[0]:g} b0=0 b1=0 b2=0",
-             SOURCE.format(low=LOW, high=HIGH), CHANNEL,
-             ".options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8",
-             ".control", "set filetype=binary"]
-    for code in CODES:
-        for amplitude in AMPLITUDES:
-            bits = [(code >> bit) & 1 for bit in range(3)]
-            lines += [f"alterparam b0={bits[0]}", f"alterparam b1={bits[1]}", f"alterparam b2={bits[2]}",
-                      f"alterparam tone={amplitude:g}", "reset", TRAN,
-                      f"write {run_name(code, amplitude)} v(out_p) v(out_n)", "destroy all"]
+def bench_body(path, root):
+    """Netlist lines of a plain deck, without its title and .end, with its includes made absolute.
+
+    The bench is copied into the driver because ngspice reads the first line of an included file
+    as an element, not as a title.
+    """
+    if not path.is_file():
+        fail(f"bench {path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip()[0] in ".*+":
+        fail(f"bench {path} does not begin with a title line")
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".end":
+            break
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            target = Path(words[1].strip("'\""))
+            if not target.is_absolute():
+                target = root / target
+            if not target.is_file():
+                fail(f"bench {path} includes {target}, which is missing")
+            line = f".include {target}"
+        body.append(line)
+    return body
+
+
+def parameters(code, amplitude):
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    return {"bit0": bits[0], "bit1": bits[1], "bit2": bits[2], "tone": amplitude}
+
+
+def driver(title, bench, root, runs, netlist):
+    """A deck that holds the bench once and runs it for each (parameters, raw file) pair."""
+    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}"]
+    if netlist:
+        lines.append(f".include {os.environ['SIGNOFF_NETLIST']}")
+    lines += ["", f"* {bench}"] + bench_body(root / bench, root)
+    lines += [".control", "set filetype=binary",
+              f"alterparam tone_low = {LOW:.6g}", f"alterparam tone_high = {HIGH:.6g}"]
+    for values, raw in runs:
+        lines += [f"alterparam {name} = {value:g}" for name, value in values.items()]
+        lines += ["reset", TRAN, f"write {raw} v(out_p) v(out_n)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def floor_deck():
-    amplitude = AMPLITUDES[-1]
-    return "\n".join(["JOIDS two-tone simulator floor",
-                      f".include {os.environ['SIGNOFF_HEADER']}",
-                      f".param tone={amplitude:g} b0=0 b1=0 b2=0",
-                      SOURCE.format(low=LOW, high=HIGH), LINEAR,
-                      ".options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8",
-                      ".control", "set filetype=binary", TRAN,
-                      f"write floor.raw v(out_p) v(out_n)", ".endc", ".end"]) + "\n"
+def channel_deck(root):
+    runs = [(parameters(code, amplitude), run_name(code, amplitude)) for code in CODES for amplitude in AMPLITUDES]
+    return driver("JOIDS two-tone code search", BENCH, root, runs, netlist=True)
+
+
+def floor_deck(root):
+    runs = [({"tone": AMPLITUDES[-1]}, "floor.raw")]
+    return driver("JOIDS two-tone simulator floor", FLOOR_BENCH, root, runs, netlist=False)
 
 
 def simulate(folder, name, deck):
@@ -145,7 +131,7 @@ def main():
 
     # simulate every code at every amplitude
     simulate(folder, "twotone_codes.sp", channel_deck(root))
-    simulate(folder, "twotone_floor.sp", floor_deck())
+    simulate(folder, "twotone_floor.sp", floor_deck(root))
 
     # fit each code
     intercepts, largest = {}, {}

@@ -221,3 +221,72 @@ def test_trim_deck_covers_every_code_and_amplitude(tmp_path, monkeypatch):
         for amplitude in trim.AMPLITUDES:
             assert f"write {trim.run_name(code, amplitude)} " in deck
     assert deck.count("\ntran ") == len(trim.CODES) * len(trim.AMPLITUDES)
+    assert deck.count("\nreset") == len(trim.CODES) * len(trim.AMPLITUDES)
+
+
+@pytest.mark.parametrize("code, bits", [(1, (1, 0, 0)), (4, (0, 0, 1)), (6, (0, 1, 1))])
+def test_trim_code_bits(code, bits):
+    print(f"code {code} drives aux2..aux0 as {bits[::-1]}")
+    values = trim.parameters(code, 8e-3)
+    assert (values["bit0"], values["bit1"], values["bit2"]) == bits
+    assert values["tone"] == 8e-3
+
+
+def declared_parameters(path):
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            names |= set(re.findall(r"(\w+)\s*=", line))
+    return names
+
+
+@pytest.mark.parametrize("deck", ["channel", "floor"])
+def test_trim_alters_only_declared_parameters(tmp_path, monkeypatch, deck):
+    print(f"every parameter that the {deck} driver alters is declared by its bench")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text = trim.channel_deck(ROOT) if deck == "channel" else trim.floor_deck(ROOT)
+    bench = trim.BENCH if deck == "channel" else trim.FLOOR_BENCH
+    altered = set(re.findall(r"^alterparam (\w+) =", text, re.MULTILINE))
+    assert {"tone", "tone_low", "tone_high"} <= altered
+    assert altered <= declared_parameters(ROOT / bench)
+
+
+def test_trim_bench_body(tmp_path):
+    print("the bench enters the driver without its title and with absolute includes")
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits/cell.sp").write_text("* cell\n")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("Title of the bench\n.include circuits/cell.sp\nR1 a 0 1k\n.end\nR2 b 0 1k\n")
+    body = trim.bench_body(bench, tmp_path)
+    assert body == [f".include {tmp_path / 'circuits/cell.sp'}", "R1 a 0 1k"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "no title", "missing include"])
+def test_trim_bad_bench_fails(tmp_path, damage):
+    print(f"a bench with a {damage} is refused")
+    bench = tmp_path / "bench.sp"
+    if damage == "no title":
+        bench.write_text(".include cell.sp\nR1 a 0 1k\n.end\n")
+        (tmp_path / "cell.sp").write_text("* cell\n")
+    elif damage == "missing include":
+        bench.write_text("Title\n.include circuits/none.sp\n.end\n")
+    with pytest.raises(SystemExit):
+        trim.bench_body(bench, tmp_path)
+
+
+def test_trim_floor_runs_in_ngspice(tmp_path, monkeypatch):
+    print("the floor driver runs in ngspice and gives the linear network's gain")
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    header = tmp_path / "header.spice"
+    header.write_text("* stub corner\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    (tmp_path / "floor.sp").write_text(trim.floor_deck(ROOT))
+    started = time.time() - 1
+    subprocess.run(["ngspice", "-b", "floor.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=300)
+    run = trim.tones(trim.fresh(tmp_path / "floor.raw", started), trim.AMPLITUDES[-1])
+    pole = 1 / (2 * np.pi * 630 * 1e-12)
+    expected = 8.4 / abs(1 + 1j * trim.LOW / pole)
+    assert abs(run.fundamental_low) / trim.AMPLITUDES[-1] == pytest.approx(expected, rel=0.01)
+    assert trim.dbc(run) < -120
