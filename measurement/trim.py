@@ -20,6 +20,10 @@ BENCH = Path("benches/twotone.sp")
 FLOOR_BENCH = Path("benches/twotone_floor.sp")
 TRAN = f"tran 0.1n {START + LENGTH:.6g} 0 0.2n"
 
+# Keep equal to the best code at tt. The product's code is static, so the gain that this code
+# gives at the other corners is the one the channel keeps over temperature.
+FIXED_CODE = 4
+
 
 def write_spiceinit(folder):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -121,6 +125,17 @@ def dbc(run):
     return 20 * np.log10(run.im3 / (0.5 * (abs(run.fundamental_low) + abs(run.fundamental_high))))
 
 
+def gains(intercepts, fixed_code):
+    """Best code, and the OIP3 gains of the best and the fixed code over code 0, in dB."""
+    if not intercepts[0].slope_ok:
+        raise twotone.FitError(f"code 0 has a third-order slope of {intercepts[0].slope:.2f} dB/dB")
+    if fixed_code not in intercepts:
+        raise twotone.FitError(f"fixed code {fixed_code} was not simulated")
+    best = twotone.best_code(intercepts)
+    off = intercepts[0].oip3_dbv
+    return best, intercepts[best].oip3_dbv - off, intercepts[fixed_code].oip3_dbv - off
+
+
 def main():
     folder = run_folder()
     root = Path.cwd()
@@ -146,14 +161,14 @@ def main():
         report(f"oip3_c{code}_dbv", result.oip3_dbv)
         report(f"slope_c{code}", result.slope)
 
-    # pick the code and compare with the pair off
-    if not intercepts[0].slope_ok:
-        fail(f"code 0 has a third-order slope of {intercepts[0].slope:.2f} dB/dB")
-    best = twotone.best_code(intercepts)
+    # pick the code and compare the best and the fixed code with the pair off
+    best, best_gain, fixed_gain = gains(intercepts, FIXED_CODE)
     report("best_code", best)
     report("oip3_off_dbv", intercepts[0].oip3_dbv)
     report("oip3_dbv", intercepts[best].oip3_dbv)
-    report("oip3_gain_db", intercepts[best].oip3_dbv - intercepts[0].oip3_dbv)
+    report("oip3_gain_db", best_gain)
+    report("fixed_code", FIXED_CODE)
+    report("oip3_gain_fixed_db", fixed_gain)
 
     # show the simulator floor under the best code
     floor = tones(fresh(folder / "floor.raw", started), AMPLITUDES[-1])

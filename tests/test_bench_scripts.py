@@ -12,7 +12,7 @@ import pytest
 
 from measurement.auxdc import odd_terms, optimum
 from measurement.bandwidth import corner_frequency
-from measurement import rawfile, trim
+from measurement import rawfile, trim, twotone
 from measurement.loop import combine, margin
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -290,3 +290,42 @@ def test_trim_floor_runs_in_ngspice(tmp_path, monkeypatch):
     expected = 8.4 / abs(1 + 1j * trim.LOW / pole)
     assert abs(run.fundamental_low) / trim.AMPLITUDES[-1] == pytest.approx(expected, rel=0.01)
     assert trim.dbc(run) < -120
+
+
+# best and fixed code
+
+def intercepts_of(cubics, slopes=None):
+    slopes = slopes or {}
+    return {code: twotone.Intercept(4.0, a3, 0.0, slopes.get(code, 3.0)) for code, a3 in enumerate(cubics)}
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_fixed_code_gain_either_order(order):
+    print(f"fixed code 4 against a best code with OIP3 {order} over the codes")
+    cubics = [-20.0, -10.0, -8.0, -5.0, -2.0, -1.0, -0.5, -0.2]
+    if order == "falling":
+        cubics = [-20.0, -0.2, -0.5, -1.0, -2.0, -5.0, -8.0, -10.0]
+    best, best_gain, fixed_gain = trim.gains(intercepts_of(cubics), 4)
+    assert best == (7 if order == "rising" else 1)
+    assert best_gain == pytest.approx(20.0, abs=1e-9)
+    assert fixed_gain == pytest.approx(10.0, abs=1e-9)
+
+
+def test_fixed_code_worse_than_off_is_negative():
+    print("a fixed code that raises a3 gives a negative gain")
+    cubics = [-20.0, -10.0, -8.0, -5.0, -80.0, -1.0, -0.5, -0.2]
+    _, best_gain, fixed_gain = trim.gains(intercepts_of(cubics), 4)
+    assert fixed_gain == pytest.approx(-10 * np.log10(4.0), abs=1e-9)
+    assert best_gain > 0
+
+
+def test_fixed_code_missing_fails():
+    print("a fixed code outside the simulated codes is refused")
+    with pytest.raises(twotone.FitError, match="not simulated"):
+        trim.gains(intercepts_of([-20.0, -10.0, -5.0]), 4)
+
+
+def test_code_zero_bad_slope_fails():
+    print("code 0 with a bad slope cannot be the reference")
+    with pytest.raises(twotone.FitError, match="code 0"):
+        trim.gains(intercepts_of([-20.0] * 8, slopes={0: 3.6}), 4)
