@@ -25,17 +25,22 @@ CLN out_n 0 0.5p
 
 * LO static, so this is a .noise estimate of a clocked circuit
 .control
+set filetype=binary
 op
 ac lin 1 1meg 1meg
 let gain_bb = mag((v(out_p)-v(out_n))/(v(xdut.bb_p)-v(xdut.bb_n)))
 let gain_rf = mag((v(out_p)-v(out_n))/(v(rf_p)-v(rf_n)))
 echo "gain_bb = $&gain_bb"
 echo "gain_rf = $&gain_rf"
-noise v(out_p,out_n) vrp dec 1 1meg 1meg
+
+* keep every device's share, with the gain that refers them to the input
+noise v(out_p,out_n) vrp dec 1 1meg 1meg 1
 setplot noise1
+let gain_bb = ac1.gain_bb
 let out_nv = 1e9*onoise_spectrum
-let vn_nv = out_nv/ac1.gain_bb
+let vn_nv = out_nv/gain_bb
 echo "out_nv = $&out_nv"
 echo "vn_nv = $&vn_nv"
+write noise.raw
 .endc
 .end

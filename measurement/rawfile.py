@@ -17,6 +17,7 @@ class Plot:
     complex: bool
     variables: list
     data: dict = field(default_factory=dict)
+    columns: list = field(default_factory=list)
 
     def __getitem__(self, key):
         try:
@@ -50,11 +51,13 @@ def _read_plot(blob, position, path):
     except ValueError as error:
         raise RawFileError(f"{path}: unreadable size in header ({error})") from None
 
+    # split variable lines on tabs, since noise terms have spaces in their names
     names = []
     for _ in range(count):
         line, position = _header_line(blob, position, path)
-        parts = line.split()
-        if len(parts) < 3:
+        parts = [part.strip() for part in line.split("\t")] if "\t" in line else line.split()
+        parts = [part for part in parts if part]
+        if len(parts) < 3 or not parts[0].isdigit():
             raise RawFileError(f"{path}: garbled variable line {line!r}")
         names.append(parts[1].lower())
     line, position = _header_line(blob, position, path)
@@ -74,11 +77,14 @@ def _read_plot(blob, position, path):
         raise RawFileError(f"{path}: plot '{fields['plotname']}' holds NaN or infinite values")
 
     plot = Plot(fields.get("title", ""), fields["plotname"], is_complex, names)
+    # keep repeated names as columns, the first one by name
     for index, name in enumerate(names):
         if is_complex:
-            plot.data[name] = values[:, 2 * index] + 1j * values[:, 2 * index + 1]
+            column = values[:, 2 * index] + 1j * values[:, 2 * index + 1]
         else:
-            plot.data[name] = values[:, index].copy()
+            column = values[:, index].copy()
+        plot.columns.append(column)
+        plot.data.setdefault(name, column)
     return plot, position + size
 
 

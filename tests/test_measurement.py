@@ -1,5 +1,6 @@
 """Measurement module tests"""
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measurement import rawfile, spectrum, twotone
+from measurement import noise, rawfile, spectrum, twotone
 from measurement.channel import lo_phases
 
 LOW, HIGH = 10e6, 11e6
@@ -22,9 +23,9 @@ def two_tone(a1, a3, a5=0.0, amplitude=10e-3, second=None, points=20000, delay=0
     return time, a1 * x + a3 * x ** 3 + a5 * x ** 5
 
 
-def write_raw(path, names, columns, flags="real"):
+def write_raw(path, names, columns, flags="real", plotname="Transient Analysis"):
     columns = [np.asarray(column) for column in columns]
-    lines = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+    lines = ["Title: synthetic", "Date: none", f"Plotname: {plotname}", f"Flags: {flags}",
              f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
     lines.append("Binary:")
@@ -79,6 +80,17 @@ def test_raw_bad_input_fails(tmp_path, damage):
         path.write_bytes(b"Title: x\nPlotname: y\nFlags: real\nNo. Variables: two\nNo. Points: 3\nVariables:\n")
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(path)
+
+
+def test_raw_names_with_spaces_and_repeats(tmp_path):
+    print("reading noise terms with spaces and a repeated name")
+    names = ["frequency", "onoise_n.x1.nr1_body thermal noise", "onoise_m1_flicker", "onoise_m1_flicker"]
+    path = tmp_path / "terms.raw"
+    write_raw(path, names, [[1e6], [2.0], [3.0], [4.0]])
+    plot = rawfile.read_one(path)
+    assert plot.variables == names
+    assert plot["onoise_n.x1.nr1_body thermal noise"][0] == 2.0
+    assert [column[0] for column in plot.columns] == [1e6, 2.0, 3.0, 4.0]
 
 
 def test_raw_from_ngspice(tmp_path):
@@ -249,3 +261,113 @@ def test_lo_stuck_fails():
     time = np.linspace(0, 20e-9, 1000)
     with pytest.raises(ValueError, match="not switching"):
         lo_phases(time, np.full(time.size, 1.2), np.zeros(time.size), 1.2, 5e-9, 10e-9)
+
+
+# noise contributors
+
+NOISE_DEVICES = [
+    ("onoise_n.xdut.xgm.xpairs.xmp.nsg13_lv_pmos", 4e-9, ["_flicker", "_flicker", "_idid"]),
+    ("onoise_n.xdut.xgm.xloads.xrp.nr1", 3e-9, ["_body thermal noise", "_body 1/f noise"]),
+    ("onoise_rsp", 2e-9, ["_1overf", "_thermal"]),
+    ("onoise_r.xdut.xbias.xcvcm1.r1", 1.5e-9, ["_1overf", "_thermal"]),
+    ("onoise_n.xdut.xmix.xm1.nsg13_lv_nmos", 1e-9, ["_idid"]),
+    ("onoise_n.xdut.xmix.xm2.nsg13_lv_nmos", 0.5e-9, ["_idid"]),
+]
+NOISE_GAIN = 4.0
+
+
+def write_noise(path, order="falling", total_scale=1.0, drop=None, frequency=1e6):
+    devices = NOISE_DEVICES if order == "falling" else NOISE_DEVICES[::-1]
+    total = total_scale * np.sqrt(sum(density ** 2 for _, density, _ in devices))
+    entries = [("frequency", frequency), ("inoise_spectrum", 1e-9)]
+    for name, density, terms in devices:
+        entries.append((name, density))
+        entries += [(name + term, density / np.sqrt(len(terms))) for term in terms]
+    entries += [("onoise_spectrum", total), ("gain_bb", NOISE_GAIN), ("vn_nv", 1e9 * total / NOISE_GAIN)]
+    entries = [(name, value) for name, value in entries if not (drop and name.startswith(drop))]
+    write_raw(path, [name for name, _ in entries], [[value] for _, value in entries],
+              plotname="Noise Spectral Density Curves")
+
+
+@pytest.mark.parametrize("order", ["falling", "rising"])
+def test_noise_contributors_either_order(tmp_path, order):
+    print(f"six known devices written in {order} order")
+    write_noise(tmp_path / "noise.raw", order)
+    ranked = noise.contributors(rawfile.read_one(tmp_path / "noise.raw"))
+    assert [label for label, _, _ in ranked] == ["xgm_xpairs_xmp", "xgm_xloads_xrp", "rsp", "xbias_xcvcm1",
+                                                 "xmix_xm1", "xmix_xm2"]
+    label, density, share = ranked[0]
+    assert density == pytest.approx(1e-9, rel=1e-9)
+    assert share == pytest.approx(16 / 32.5, rel=1e-9)
+    assert sum(share for _, _, share in ranked) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_noise_report_names_five_devices(tmp_path, monkeypatch, capsys):
+    print("the post script prints the five largest under plain names")
+    write_noise(tmp_path / "noise.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    noise.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert len(figures) == 10
+    assert float(figures["vn_xgm_xpairs_xmp_nv"]) == pytest.approx(1.0, rel=1e-5)
+    assert float(figures["share_xgm_xpairs_xmp_pct"]) == pytest.approx(100 * 16 / 32.5, rel=1e-5)
+    assert float(figures["share_xmix_xm1_pct"]) == pytest.approx(100 / 32.5, rel=1e-5)
+    assert "share_xmix_xm2_pct" not in figures
+    assert all(re.fullmatch(r"[a-z][a-z0-9_]*", name) for name in figures)
+
+
+def test_noise_short_names():
+    print("device names become short plain identifiers that stay unique")
+    names = ["onoise_n.xdut.xgm.xpairs.xmp.nsg13_lv_pmos", "onoise_r.xdut.xpin.r1", "onoise_r.xdut.xpin.r2",
+             "onoise_rsp", "onoise_n.xdut.x1@2.n#1"]
+    assert noise.short_names(names) == {
+        "onoise_n.xdut.xgm.xpairs.xmp.nsg13_lv_pmos": "xgm_xpairs_xmp",
+        "onoise_r.xdut.xpin.r1": "xpin_r1",
+        "onoise_r.xdut.xpin.r2": "xpin_r2",
+        "onoise_rsp": "rsp",
+        "onoise_n.xdut.x1@2.n#1": "x1_2",
+    }
+
+
+def test_noise_sum_mismatch_fails(tmp_path):
+    print("device totals that miss the output noise by 2% are refused")
+    write_noise(tmp_path / "noise.raw", total_scale=1.01)
+    with pytest.raises(ValueError, match="adds up"):
+        noise.contributors(rawfile.read_one(tmp_path / "noise.raw"))
+
+
+def test_noise_lost_device_fails(tmp_path):
+    print("a device missing from the plot breaks the sum")
+    write_noise(tmp_path / "noise.raw", drop="onoise_rsp")
+    with pytest.raises(ValueError, match="adds up"):
+        noise.contributors(rawfile.read_one(tmp_path / "noise.raw"))
+
+
+@pytest.mark.parametrize("vector", ["gain_bb", "onoise_spectrum", "frequency"])
+def test_noise_missing_vector_fails(tmp_path, vector):
+    print(f"a noise plot without {vector} is refused")
+    write_noise(tmp_path / "noise.raw", drop=vector)
+    with pytest.raises(rawfile.RawFileError, match=re.escape(vector)):
+        noise.contributors(rawfile.read_one(tmp_path / "noise.raw"))
+
+
+def test_noise_wrong_frequency_fails(tmp_path):
+    print("a noise point away from 1 MHz is refused")
+    write_noise(tmp_path / "noise.raw", frequency=2e6)
+    with pytest.raises(ValueError, match="no single point"):
+        noise.contributors(rawfile.read_one(tmp_path / "noise.raw"))
+
+
+def test_noise_without_devices_fails(tmp_path):
+    print("a plot written without per-device vectors is refused")
+    names = ["frequency", "onoise_spectrum", "gain_bb"]
+    write_raw(tmp_path / "noise.raw", names, [[1e6], [2e-8], [4.0]], plotname="Noise Spectral Density Curves")
+    with pytest.raises(ValueError, match="per-device"):
+        noise.contributors(rawfile.read_one(tmp_path / "noise.raw"))
+
+
+def test_noise_missing_plot_fails(tmp_path, monkeypatch):
+    print("a run that wrote no noise plot fails the post script")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        noise.guarded(noise.main)

@@ -99,7 +99,7 @@ A static clock with clk_p high and clk_n low parks the mixer with one diagonal o
 | channel_ac | the same with a capacitively coupled source | 66 s |
 | twotone | transients, codes 0 to 7 at 4 and 8 mV a tone, and a linear-network floor | 71 s |
 | bandwidth | AC, clock parked | 1.1 s |
-| noise | .noise, clock parked | 1.0 s |
+| noise | .noise, clock parked, and the five largest contributors | 1.4 s |
 | cmfb_loop | AC, Tian's two injections at the sink drains | 1.3 s |
 | startup | supply ramps of 1 us and 100 us | 1.8 s |
 | offset | ramp and settle, 30 mismatch samples | 4.4 s |
