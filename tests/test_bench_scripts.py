@@ -79,6 +79,39 @@ def test_positive_feedback_fails():
         margin(frequency, -100 / (1 + 1j * frequency / 1e6))
 
 
+# kit resistor noise
+
+def test_rppd_makes_thermal_noise(tmp_path):
+    print("a bare rppd resistor must make 4kTR of noise above its flicker corner")
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    osdi = kit / "osdi" / "r3_cmc.osdi"
+    assert osdi.is_file(), f"{osdi} is missing"
+    assert (kit / "models" / "cornerRES.lib").is_file(), f"no cornerRES.lib under {kit}"
+
+    # load the models as the sign-off header does, and run the deck
+    (tmp_path / ".spiceinit").write_text(
+        f"set num_threads=1\nosdi {osdi}\nsetcs sourcepath = ( $sourcepath '{kit / 'models'}' )\n")
+    (tmp_path / "rppd_noise.sp").write_text((ROOT / "tests/cases/rppd_noise.sp").read_text())
+    result = subprocess.run(["ngspice", "-b", "rppd_noise.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if found:
+            figures[found[1]] = float(found[2])
+    missing = {"r_ohm", "vn_1meg_nv", "vn_100meg_nv", "high_hz"} - set(figures)
+    assert not missing, f"ngspice printed no {sorted(missing)}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    print(", ".join(f"{name} = {value:.5g}" for name, value in sorted(figures.items())))
+
+    # compare the floor with 4kTR at 27 C
+    assert figures["high_hz"] == pytest.approx(100e6)
+    assert 2e3 < figures["r_ohm"] < 10e3
+    expected = 1e9 * np.sqrt(4 * 1.380649e-23 * 300.15 * figures["r_ohm"])
+    assert figures["vn_100meg_nv"] == pytest.approx(expected, rel=0.02)
+    assert figures["vn_1meg_nv"] >= 0.999 * figures["vn_100meg_nv"]
+
+
 # probed harness against the product
 
 def subcircuits(*paths):
