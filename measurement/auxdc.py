@@ -27,6 +27,18 @@ def optimum(currents, cubic):
     return None
 
 
+def best_gain(linear, cubic):
+    """Code 1 to 7 with the highest OIP3 predicted from a1 and a3, and its OIP3 gain over code 0 in dB."""
+    if len(linear) != len(cubic) or len(linear) < 2:
+        raise ValueError(f"need a1 and a3 of code 0 and at least one other code, got {len(linear)} and {len(cubic)}")
+    oip3 = [Intercept(a1, a3, 0.0, 3.0).oip3_dbv for a1, a3 in zip(linear, cubic)]
+    for code, value in enumerate(oip3):
+        if not np.isfinite(value):
+            raise ValueError(f"code {code} has a1 {linear[code]:.4g} and a3 {cubic[code]:.4g}, so no OIP3")
+    best = max(range(1, len(oip3)), key=lambda code: oip3[code])
+    return best, oip3[best] - oip3[0]
+
+
 def main():
     plots = rawfile.read(run_folder() / "aux_dc.raw")
     if len(plots) != 8:
@@ -46,6 +58,11 @@ def main():
         report(f"a1_c{code}", a1)
         report(f"a3_c{code}", a3)
         report(f"oip3_dc_c{code}_dbv", Intercept(a1, a3, 0.0, 3.0).oip3_dbv)
+
+    # predict the gain at the best code
+    best, gain = best_gain(linear, cubic)
+    report("best_code_dc", best)
+    report("oip3_gain_dc_db", gain)
 
     # place the optimum against the DAC range
     found = optimum(currents, cubic)

@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from test_measurement import write_raw
 
+from measurement import auxdc
 from measurement.auxdc import odd_terms, optimum
 from measurement.bandwidth import corner_frequency
 from measurement import rawfile, trim, twotone
@@ -225,6 +227,76 @@ def test_odd_terms_of_known_curve():
     a1, a3 = odd_terms(drive, output)
     assert a1 == pytest.approx(4.0, rel=1e-9)
     assert a3 == pytest.approx(-30.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_dc_best_gain_either_order(order):
+    print(f"predicted OIP3 {order} over codes 1 to 7")
+    cubic = [-20.0, -10.0, -8.0, -5.0, -3.0, -2.0, -1.0, -0.2]
+    if order == "falling":
+        cubic = [-20.0, -0.2, -1.0, -2.0, -3.0, -5.0, -8.0, -10.0]
+    best, gain = auxdc.best_gain([4.0] * 8, cubic)
+    assert best == (7 if order == "rising" else 1)
+    assert gain == pytest.approx(20.0, abs=1e-9)
+
+
+def test_dc_best_gain_counts_a1_and_either_sign_of_a3():
+    print("a1 and an a3 past its zero both enter the predicted OIP3")
+    linear = [4.0, 4.0, 4.0, 2.0, 4.0, 4.0, 4.0, 4.0]
+    cubic = [-16.0, -8.0, -4.0, -0.5, 2.0, 4.0, 8.0, 16.0]
+    best, gain = auxdc.best_gain(linear, cubic)
+    assert best == 4
+    assert gain == pytest.approx(10 * np.log10(8.0), abs=1e-9)
+
+
+def test_dc_best_gain_can_be_negative():
+    print("codes that all raise a3 give a negative gain, and code 0 is never picked")
+    best, gain = auxdc.best_gain([4.0] * 3, [-2.0, -8.0, -32.0])
+    assert best == 1
+    assert gain == pytest.approx(-10 * np.log10(4.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("linear, cubic", [([4.0], [-20.0]), ([4.0, 4.0], [-20.0]), ([4.0, 4.0], [-20.0, 0.0])])
+def test_dc_best_gain_bad_input_fails(linear, cubic):
+    print(f"a1 {linear} and a3 {cubic} give no predicted gain")
+    with pytest.raises(ValueError):
+        auxdc.best_gain(linear, cubic)
+
+
+def write_sweep(path, cubics, drop=None):
+    drive = np.linspace(-0.04, 0.04, 17)
+    blobs = []
+    for code, a3 in enumerate(cubics):
+        output = 4.0 * drive + a3 * drive ** 3
+        columns = {"v(v-sweep)": drive, "v(out_p)": 0.43 + output / 2, "v(out_n)": 0.43 - output / 2,
+                   "i(vtaila)": np.full(drive.size, 20e-6 * code), "i(vtailm)": np.full(drive.size, 1.7e-3)}
+        columns.pop(drop, None)
+        write_raw(path, list(columns), list(columns.values()), plotname="DC transfer characteristic")
+        blobs.append(path.read_bytes())
+    path.write_bytes(b"".join(blobs))
+
+
+def test_dc_sweep_prints_best_gain(tmp_path, monkeypatch, capsys):
+    print("eight synthetic sweeps with their best at code 5")
+    write_sweep(tmp_path / "aux_dc.raw", [-20.0, -12.0, -8.0, -4.0, -2.0, -0.2, 1.0, 3.0])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    auxdc.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["best_code_dc"]) == 5
+    assert float(figures["oip3_gain_dc_db"]) == pytest.approx(20.0, abs=1e-3)
+    assert float(figures["code_opt"]) == pytest.approx(5 + 0.2 / 1.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["seven codes", "no aux current", "no file"])
+def test_dc_sweep_bad_input_fails(tmp_path, monkeypatch, damage):
+    print(f"a DC sweep with {damage} fails")
+    if damage == "seven codes":
+        write_sweep(tmp_path / "aux_dc.raw", [-20.0, -12.0, -8.0, -4.0, -2.0, -0.2, 1.0])
+    elif damage == "no aux current":
+        write_sweep(tmp_path / "aux_dc.raw", [-20.0] * 8, drop="i(vtaila)")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        auxdc.guarded(auxdc.main)
 
 
 # code search runs
