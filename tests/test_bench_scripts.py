@@ -9,10 +9,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from test_measurement import write_raw
 
+from measurement import auxdc
 from measurement.auxdc import odd_terms, optimum
 from measurement.bandwidth import corner_frequency
-from measurement import rawfile, trim
+from measurement import rawfile, trim, twotone
 from measurement.loop import combine, margin
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -77,6 +79,39 @@ def test_positive_feedback_fails():
     frequency = np.logspace(3, 9, 61)
     with pytest.raises(ValueError, match="not negative"):
         margin(frequency, -100 / (1 + 1j * frequency / 1e6))
+
+
+# kit resistor noise
+
+def test_rppd_makes_thermal_noise(tmp_path):
+    print("a bare rppd resistor must make 4kTR of noise above its flicker corner")
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    osdi = kit / "osdi" / "r3_cmc.osdi"
+    assert osdi.is_file(), f"{osdi} is missing"
+    assert (kit / "models" / "cornerRES.lib").is_file(), f"no cornerRES.lib under {kit}"
+
+    # load the models as the sign-off header does, and run the deck
+    (tmp_path / ".spiceinit").write_text(
+        f"set num_threads=1\nosdi {osdi}\nsetcs sourcepath = ( $sourcepath '{kit / 'models'}' )\n")
+    (tmp_path / "rppd_noise.sp").write_text((ROOT / "tests/cases/rppd_noise.sp").read_text())
+    result = subprocess.run(["ngspice", "-b", "rppd_noise.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if found:
+            figures[found[1]] = float(found[2])
+    missing = {"r_ohm", "vn_1meg_nv", "vn_100meg_nv", "high_hz"} - set(figures)
+    assert not missing, f"ngspice printed no {sorted(missing)}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    print(", ".join(f"{name} = {value:.5g}" for name, value in sorted(figures.items())))
+
+    # compare the floor with 4kTR at 27 C
+    assert figures["high_hz"] == pytest.approx(100e6)
+    assert 2e3 < figures["r_ohm"] < 10e3
+    expected = 1e9 * np.sqrt(4 * 1.380649e-23 * 300.15 * figures["r_ohm"])
+    assert figures["vn_100meg_nv"] == pytest.approx(expected, rel=0.02)
+    assert figures["vn_1meg_nv"] >= 0.999 * figures["vn_100meg_nv"]
 
 
 # probed harness against the product
@@ -194,6 +229,76 @@ def test_odd_terms_of_known_curve():
     assert a3 == pytest.approx(-30.0, rel=1e-6)
 
 
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_dc_best_gain_either_order(order):
+    print(f"predicted OIP3 {order} over codes 1 to 7")
+    cubic = [-20.0, -10.0, -8.0, -5.0, -3.0, -2.0, -1.0, -0.2]
+    if order == "falling":
+        cubic = [-20.0, -0.2, -1.0, -2.0, -3.0, -5.0, -8.0, -10.0]
+    best, gain = auxdc.best_gain([4.0] * 8, cubic)
+    assert best == (7 if order == "rising" else 1)
+    assert gain == pytest.approx(20.0, abs=1e-9)
+
+
+def test_dc_best_gain_counts_a1_and_either_sign_of_a3():
+    print("a1 and an a3 past its zero both enter the predicted OIP3")
+    linear = [4.0, 4.0, 4.0, 2.0, 4.0, 4.0, 4.0, 4.0]
+    cubic = [-16.0, -8.0, -4.0, -0.5, 2.0, 4.0, 8.0, 16.0]
+    best, gain = auxdc.best_gain(linear, cubic)
+    assert best == 4
+    assert gain == pytest.approx(10 * np.log10(8.0), abs=1e-9)
+
+
+def test_dc_best_gain_can_be_negative():
+    print("codes that all raise a3 give a negative gain, and code 0 is never picked")
+    best, gain = auxdc.best_gain([4.0] * 3, [-2.0, -8.0, -32.0])
+    assert best == 1
+    assert gain == pytest.approx(-10 * np.log10(4.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("linear, cubic", [([4.0], [-20.0]), ([4.0, 4.0], [-20.0]), ([4.0, 4.0], [-20.0, 0.0])])
+def test_dc_best_gain_bad_input_fails(linear, cubic):
+    print(f"a1 {linear} and a3 {cubic} give no predicted gain")
+    with pytest.raises(ValueError):
+        auxdc.best_gain(linear, cubic)
+
+
+def write_sweep(path, cubics, drop=None):
+    drive = np.linspace(-0.04, 0.04, 17)
+    blobs = []
+    for code, a3 in enumerate(cubics):
+        output = 4.0 * drive + a3 * drive ** 3
+        columns = {"v(v-sweep)": drive, "v(out_p)": 0.43 + output / 2, "v(out_n)": 0.43 - output / 2,
+                   "i(vtaila)": np.full(drive.size, 20e-6 * code), "i(vtailm)": np.full(drive.size, 1.7e-3)}
+        columns.pop(drop, None)
+        write_raw(path, list(columns), list(columns.values()), plotname="DC transfer characteristic")
+        blobs.append(path.read_bytes())
+    path.write_bytes(b"".join(blobs))
+
+
+def test_dc_sweep_prints_best_gain(tmp_path, monkeypatch, capsys):
+    print("eight synthetic sweeps with their best at code 5")
+    write_sweep(tmp_path / "aux_dc.raw", [-20.0, -12.0, -8.0, -4.0, -2.0, -0.2, 1.0, 3.0])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    auxdc.main()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["best_code_dc"]) == 5
+    assert float(figures["oip3_gain_dc_db"]) == pytest.approx(20.0, abs=1e-3)
+    assert float(figures["code_opt"]) == pytest.approx(5 + 0.2 / 1.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["seven codes", "no aux current", "no file"])
+def test_dc_sweep_bad_input_fails(tmp_path, monkeypatch, damage):
+    print(f"a DC sweep with {damage} fails")
+    if damage == "seven codes":
+        write_sweep(tmp_path / "aux_dc.raw", [-20.0, -12.0, -8.0, -4.0, -2.0, -0.2, 1.0])
+    elif damage == "no aux current":
+        write_sweep(tmp_path / "aux_dc.raw", [-20.0] * 8, drop="i(vtaila)")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        auxdc.guarded(auxdc.main)
+
+
 # code search runs
 
 def test_trim_refuses_missing_run(tmp_path):
@@ -221,3 +326,111 @@ def test_trim_deck_covers_every_code_and_amplitude(tmp_path, monkeypatch):
         for amplitude in trim.AMPLITUDES:
             assert f"write {trim.run_name(code, amplitude)} " in deck
     assert deck.count("\ntran ") == len(trim.CODES) * len(trim.AMPLITUDES)
+    assert deck.count("\nreset") == len(trim.CODES) * len(trim.AMPLITUDES)
+
+
+@pytest.mark.parametrize("code, bits", [(1, (1, 0, 0)), (4, (0, 0, 1)), (6, (0, 1, 1))])
+def test_trim_code_bits(code, bits):
+    print(f"code {code} drives aux2..aux0 as {bits[::-1]}")
+    values = trim.parameters(code, 8e-3)
+    assert (values["bit0"], values["bit1"], values["bit2"]) == bits
+    assert values["tone"] == 8e-3
+
+
+def declared_parameters(path):
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            names |= set(re.findall(r"(\w+)\s*=", line))
+    return names
+
+
+@pytest.mark.parametrize("deck", ["channel", "floor"])
+def test_trim_alters_only_declared_parameters(tmp_path, monkeypatch, deck):
+    print(f"every parameter that the {deck} driver alters is declared by its bench")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    text = trim.channel_deck(ROOT) if deck == "channel" else trim.floor_deck(ROOT)
+    bench = trim.BENCH if deck == "channel" else trim.FLOOR_BENCH
+    altered = set(re.findall(r"^alterparam (\w+) =", text, re.MULTILINE))
+    assert {"tone", "tone_low", "tone_high"} <= altered
+    assert altered <= declared_parameters(ROOT / bench)
+
+
+def test_trim_bench_body(tmp_path):
+    print("the bench enters the driver without its title and with absolute includes")
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits/cell.sp").write_text("* cell\n")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("Title of the bench\n.include circuits/cell.sp\nR1 a 0 1k\n.end\nR2 b 0 1k\n")
+    body = trim.bench_body(bench, tmp_path)
+    assert body == [f".include {tmp_path / 'circuits/cell.sp'}", "R1 a 0 1k"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "no title", "missing include"])
+def test_trim_bad_bench_fails(tmp_path, damage):
+    print(f"a bench with a {damage} is refused")
+    bench = tmp_path / "bench.sp"
+    if damage == "no title":
+        bench.write_text(".include cell.sp\nR1 a 0 1k\n.end\n")
+        (tmp_path / "cell.sp").write_text("* cell\n")
+    elif damage == "missing include":
+        bench.write_text("Title\n.include circuits/none.sp\n.end\n")
+    with pytest.raises(SystemExit):
+        trim.bench_body(bench, tmp_path)
+
+
+def test_trim_floor_runs_in_ngspice(tmp_path, monkeypatch):
+    print("the floor driver runs in ngspice and gives the linear network's gain")
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    header = tmp_path / "header.spice"
+    header.write_text("* stub corner\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    (tmp_path / "floor.sp").write_text(trim.floor_deck(ROOT))
+    started = time.time() - 1
+    subprocess.run(["ngspice", "-b", "floor.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=300)
+    run = trim.tones(trim.fresh(tmp_path / "floor.raw", started), trim.AMPLITUDES[-1])
+    pole = 1 / (2 * np.pi * 630 * 1e-12)
+    expected = 8.4 / abs(1 + 1j * trim.LOW / pole)
+    assert abs(run.fundamental_low) / trim.AMPLITUDES[-1] == pytest.approx(expected, rel=0.01)
+    assert trim.dbc(run) < -120
+
+
+# best and fixed code
+
+def intercepts_of(cubics, slopes=None):
+    slopes = slopes or {}
+    return {code: twotone.Intercept(4.0, a3, 0.0, slopes.get(code, 3.0)) for code, a3 in enumerate(cubics)}
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_fixed_code_gain_either_order(order):
+    print(f"fixed code 4 against a best code with OIP3 {order} over the codes")
+    cubics = [-20.0, -10.0, -8.0, -5.0, -2.0, -1.0, -0.5, -0.2]
+    if order == "falling":
+        cubics = [-20.0, -0.2, -0.5, -1.0, -2.0, -5.0, -8.0, -10.0]
+    best, best_gain, fixed_gain = trim.gains(intercepts_of(cubics), 4)
+    assert best == (7 if order == "rising" else 1)
+    assert best_gain == pytest.approx(20.0, abs=1e-9)
+    assert fixed_gain == pytest.approx(10.0, abs=1e-9)
+
+
+def test_fixed_code_worse_than_off_is_negative():
+    print("a fixed code that raises a3 gives a negative gain")
+    cubics = [-20.0, -10.0, -8.0, -5.0, -80.0, -1.0, -0.5, -0.2]
+    _, best_gain, fixed_gain = trim.gains(intercepts_of(cubics), 4)
+    assert fixed_gain == pytest.approx(-10 * np.log10(4.0), abs=1e-9)
+    assert best_gain > 0
+
+
+def test_fixed_code_missing_fails():
+    print("a fixed code outside the simulated codes is refused")
+    with pytest.raises(twotone.FitError, match="not simulated"):
+        trim.gains(intercepts_of([-20.0, -10.0, -5.0]), 4)
+
+
+def test_code_zero_bad_slope_fails():
+    print("code 0 with a bad slope cannot be the reference")
+    with pytest.raises(twotone.FitError, match="code 0"):
+        trim.gains(intercepts_of([-20.0] * 8, slopes={0: 3.6}), 4)
