@@ -2,16 +2,10 @@
 .subckt ds_pairs in_p in_n out_p out_n tail_main tail_aux vdd
 
 * main pair
-XMP out_n in_p tail_main vdd sg13_lv_pmos w=240u l=0.3u ng=24  ; gm 8 mS at 0.9 mA, gm/Id about 9.5, wide to save tail headroom
-XMN out_p in_n tail_main vdd sg13_lv_pmos w=240u l=0.3u ng=24  ; matched to XMP
+XMP out_n in_p tail_main vdd sg13_lv_pmos w=780u l=0.65u ng=78  ; 507 um^2 of gate against flicker, the first cut's W/L per mA at 1.35 mA
+XMN out_p in_n tail_main vdd sg13_lv_pmos w=780u l=0.65u ng=78  ; matched to XMP
 
 * auxiliary pair, cross-coupled so that its signal current subtracts
-XAP out_p in_p tail_aux vdd sg13_lv_pmos w=175u l=0.3u ng=14  ; IC 0.2 to 0.3 at 80 uA, its a3 peaks near code 4 and matches the main pair's there
-XAN out_n in_n tail_aux vdd sg13_lv_pmos w=175u l=0.3u ng=14  ; matched to XAP
-
-* wire estimates
-CWOP out_p vdd 20f
-CWON out_n vdd 20f
-CWTM tail_main vdd 10f
-CWTA tail_aux vdd 10f
+XAP out_p in_p tail_aux vdd sg13_lv_pmos w=260u l=0.3u ng=26  ; a third of the main width, resized for the 2.7 mA main pair
+XAN out_n in_n tail_aux vdd sg13_lv_pmos w=260u l=0.3u ng=26  ; matched to XAP
 .ends ds_pairs
