@@ -2,13 +2,21 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 CONFIG := signoff/joids.toml
 CORNER ?= tt
 
-.PHONY: all check test signoff pending channel sim crossings clean
+.PHONY: all check test signoff pending channel sim crossings layout clean
 
-all:
+all: layout
 	$(PYTHON) -m compileall -q measurement tests
+
+layout: build/gds/ds_pairs.gds
+
+build/gds/ds_pairs.gds: layout/ds_pairs.py
+	$(KLAYOUT_RUN) layout/ds_pairs.py
 
 check: all test pending signoff
 
