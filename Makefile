@@ -23,8 +23,9 @@ check: all test pending signoff
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/ds_pairs.toml
 
 pending:
 	@echo "== signoff/pending"
