@@ -8,7 +8,7 @@ KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) 
 CONFIG := signoff/joids.toml
 CORNER ?= tt
 
-.PHONY: all check test signoff pending channel sim crossings layout clean
+.PHONY: all check test signoff pending channel sim crossings layout snapshot clean
 
 all: layout
 	$(PYTHON) -m compileall -q measurement tests
@@ -17,6 +17,11 @@ layout: build/gds/ds_pairs.gds
 
 build/gds/ds_pairs.gds: layout/ds_pairs.py
 	$(KLAYOUT_RUN) layout/ds_pairs.py
+
+snapshot: doc/ds_pairs_layout.png
+
+doc/ds_pairs_layout.png: layout/snapshot.py build/gds/ds_pairs.gds
+	$(KLAYOUT_RUN) layout/snapshot.py
 
 check: all test pending signoff
 

@@ -19,13 +19,16 @@ pairs. The IP has no clocked logic.
 ```
 
 This is a first cut on transistors. It is simulated from the schematic with junction areas and
-estimated wire loads. Nothing is drawn yet, and the design is not signed off.
+estimated wire loads. Only the transconductor core `ds_pairs` is drawn, the channel still
+simulates its schematic, and the design is not signed off.
 
 ## Results
 
 Every figure comes from the sign-off run `signoff run signoff/joids.toml` of 2026-12-23 on the
 schematic, at the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C;
-ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C).
+ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). They predate the resize of the pairs in
+`ds_pairs` to their drawn sizes (main 780/0.65 um, auxiliary 260/0.3 um), with which the channel
+has not been run yet.
 
 | Row | Limit | tt | Worst (corner) | Status |
 |---|---|---|---|---|
@@ -62,7 +65,7 @@ failure met while designing is in `doc/design_failures.rst`.
 
 ## Use
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3 with the packages of
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, KLayout, Python 3 with the packages of
 `requirements.txt`, GNU Make, and the sign-off command `signoff`, which is a required tool. Only
 a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failing item is on the pending list, and that is not a sign-off.
@@ -74,6 +77,11 @@ To simulate the channel at the typical corner:
 To run the tests and the whole sign-off, as CI does:
 
     make check
+
+To draw `ds_pairs` into `build/gds/ds_pairs.gds`, or to redraw its picture in `doc`:
+
+    make layout
+    make snapshot
 
 The crossing corners (fast and hot at low supply, passives crossed against transistors) run
 outside CI with `make crossings`. Their results are in `doc/crossings.rst`.
@@ -110,13 +118,47 @@ Run times are wall-clock times of `signoff sim signoff/joids.toml BENCH --corner
 where the runs of one bench go in parallel. The whole sign-off run, planted fault included, took
 3 min 7 s on the same machine (19 min of CPU time), against the 30-minute aim for CI.
 
+## Layout
+
+`ds_pairs` is one row of PMOS units in a shared n-well inside an ntap ring at vdd. Each main
+device is six units of 13 fingers (10 um by 0.65 um) and each auxiliary device is two units of
+13 fingers (10 um by 0.3 um). The main units are interleaved ABBA-wise, the auxiliary units sit
+at the centre, and the right half mirrors the left, so that every device has its centroid at the
+middle of the row. A dummy of two fingers, with gate, source and drain at vdd, closes each end.
+Sources and drains rise to Metal2 tracks that run over the fingers, with the two outputs between
+the tails and each auxiliary tail track on the outside, so that both outputs see the same
+neighbours. The gates are strapped above the row and join two Metal2 buses.
+
+![ds_pairs layout](doc/ds_pairs_layout.png)
+
+| Port | Pin |
+|---|---|
+| in_p, in_n | Metal2 gate buses, left end |
+| out_p, out_n | Metal2 tracks, left end |
+| tail_main, tail_aux | Metal2 tracks, left end |
+| vdd | Metal1 of the ntap ring, left side |
+
+The sign-off of the drawn core is `signoff run signoff/ds_pairs.toml`. Its run took 16 s
+(25 s of CPU time on two cores), planted fault included.
+
+| Item | Result |
+|---|---|
+| DRC, kit deck | no violation |
+| LVS | 4 devices and 7 ports match |
+| Wiring capacitance, all nets | 584 fF |
+| Wiring capacitance on out_p, out_n | 127 fF, 126 fF |
+| Differential gm, 2.7 mA main tail, auxiliary tail off (at least 6.7 mS) | 11.57 mS tt, 7.99 mS worst (ss_hot) |
+| Area | 3918 um^2 |
+| Auxiliary drain on the wrong output (planted fault) | refused by LVS |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits | one SPICE subcircuit per cell; `joids_i` and `transconductor` only wire leaves |
+| circuits | one SPICE subcircuit per cell; `joids_i` and `transconductor` wire leaves, and `transconductor` holds the wire estimates of `ds_pairs` |
 | benches | ngspice decks, and `joids_i_probed.inc`, the channel with zero-volt probes |
 | measurement | raw-file reader, coherent FFT, two-tone fit and code search, bench scripts |
+| layout | KLayout scripts that draw `ds_pairs` and its picture |
 | tests | pytest tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
-| signoff | sign-off configuration, the locked limits and the pending list |
+| signoff | sign-off configurations of the channel and of `ds_pairs`, the locked limits and the pending list |
 | doc | design review and design failures |
