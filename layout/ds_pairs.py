@@ -26,7 +26,7 @@ CONTACT = 0.16
 CONTACT_PITCH = 0.36
 OUTPUT = "build/gds/ds_pairs.gds"
 
-# Unit kinds: gate, drain, source, length, fingers
+# Gate, drain, source, length and fingers of each unit kind
 KINDS = {
     "A": ("in_p", "out_n", "tail_main", MAIN_L, MAIN_FINGERS // MAIN_UNITS),
     "B": ("in_n", "out_p", "tail_main", MAIN_L, MAIN_FINGERS // MAIN_UNITS),
@@ -142,6 +142,7 @@ for kind, mirrored in row:
     rect(POLY, poly.left, strap_bottom, poly.right, contact_bottom + CONTACT + 0.11)
     for cx in cuts(poly.left + 0.07, poly.right - 0.07, CONTACT, CONTACT_PITCH):
         rect(CONT, cx - CONTACT / 2, contact_bottom, cx + CONTACT / 2, contact_bottom + CONTACT)
+    # Tie the dummy gates to the ring and the others to their buses
     if gate == "vdd":
         rect(METAL1, poly.left, contact_bottom - 0.05, poly.right, ring_top + RING_WIDTH / 2)
     else:
@@ -184,7 +185,8 @@ for left, bottom, width, height in bars:
     tap = layout.create_cell("ntap1", "SG13_dev", {"w": size(width), "l": size(height)})
     top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(left, bottom))))
 
-# Join the side bars to the others on Metal1, across the gaps left for the contacts
+# Join the side bars to the others on Metal1
+# The bars stop short of each other to keep their contact arrays apart.
 for left in (ring_left, ring_right - RING_WIDTH):
     rect(METAL1, left + 0.08, ring_bottom - RING_WIDTH + 0.08, left + RING_WIDTH - 0.08, ring_top + RING_WIDTH - 0.08)
 rect(NWELL, ring_left - 0.24, ring_bottom - RING_WIDTH - 0.24, ring_right + 0.24, ring_top + RING_WIDTH + 0.24)

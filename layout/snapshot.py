@@ -8,7 +8,7 @@ import pya
 GDS = "build/gds/ds_pairs.gds"
 PICTURE = "doc/ds_pairs_layout.png"
 WIDTH = 1800
-# Layer, colour and fill (0 solid, 1 outline) of what is shown
+# Layer, colour and KLayout fill pattern of what is shown
 SHOWN = [("31/0", 0x808080, 1), ("1/0", 0x9ad29a, 0), ("5/0", 0xd04040, 0),
          ("10/0", 0x3050c0, 1), ("19/0", 0x000000, 0), ("200/0", 0x000000, 0)]
 HALF_GAP = 8.0
