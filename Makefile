@@ -2,38 +2,53 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 CONFIG := signoff/joids.toml
 CORNER ?= tt
 
-.PHONY: all deps check test signoff pending channel sim crossings clean
+.PHONY: all deps layout snapshot check test signoff pending channel sim crossings clean
 
-all:
+all: layout
 	$(PYTHON) -m compileall -q measurement tests
 
 # install the packages that the scripts and tests import
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
+# draw the transconductor core
+layout: build/gds/ds_pairs.gds
+
+build/gds/ds_pairs.gds: layout/ds_pairs.py
+	$(KLAYOUT_RUN) layout/ds_pairs.py
+
+snapshot: doc/ds_pairs_layout.png
+
+doc/ds_pairs_layout.png: layout/snapshot.py build/gds/ds_pairs.gds
+	$(KLAYOUT_RUN) layout/snapshot.py
+
 check: deps all test pending signoff
 
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: deps
+signoff: deps layout
+	$(SIGNOFF) run signoff/ds_pairs.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-channel: deps
+channel: deps layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
-sim: deps
+sim: deps layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-crossings: deps
-	$(SIGNOFF) sim benches/crossings.toml oppoint startup cmfb_loop bandwidth twotone channel noise \
+crossings: deps layout
+	$(SIGNOFF) sim benches/crossings.toml oppoint startup cmfb_loop bandwidth twotone channel noise aux_dc \
 		--corner ff_hot_low,ss_bcs,ff_wcs -j 8
 
 clean:
