@@ -22,7 +22,7 @@ VD vd 0 0
 EP in_p 0 vol='v(vcm) + 0.5*v(vd)'
 EN in_n 0 vol='v(vcm) - 0.5*v(vd)'
 
-.options method=gear reltol=1e-6 abstol=1e-14 vntol=1e-9
+.options method=gear reltol=1e-5 abstol=1e-12 vntol=1e-7
 .control
 set filetype=binary
 set appendwrite

@@ -11,12 +11,6 @@ XLOADS out_p out_n vss ds_loads
 XCM out_p out_n sink_p sink_n vref nbias vdd vss cmfb
 XBIAS pbias nbias vref vcm vdd vss cgm_bias
 
-* ds_pairs wire estimates, as in transconductor
-CWOP out_p vdd 20f
-CWON out_n vdd 20f
-CWTM tail_main vdd 10f
-CWTA tail_aux vdd 10f
-
 * tail ammeters
 VTAILM tail_main_src tail_main 0
 VTAILA tail_aux_src tail_aux 0

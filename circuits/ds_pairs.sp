@@ -6,12 +6,6 @@ XMP out_n in_p tail_main vdd sg13_lv_pmos w=780u l=0.65u ng=78  ; 507 um^2 again
 XMN out_p in_n tail_main vdd sg13_lv_pmos w=780u l=0.65u ng=78  ; matched to XMP
 
 * auxiliary pair, cross-coupled so that its signal current subtracts
-XAP out_p in_p tail_aux vdd sg13_lv_pmos w=175u l=0.3u ng=14  ; IC 0.2 to 0.3 at 80 uA, its a3 peaks near code 4 and matches the main pair's there
-XAN out_n in_n tail_aux vdd sg13_lv_pmos w=175u l=0.3u ng=14  ; matched to XAP
-
-* wire estimates
-CWOP out_p vdd 20f
-CWON out_n vdd 20f
-CWTM tail_main vdd 10f
-CWTA tail_aux vdd 10f
+XAP out_p in_p tail_aux vdd sg13_lv_pmos w=300u l=0.13u ng=30  ; short and wide to stay near weak inversion up to 100 uA
+XAN out_n in_n tail_aux vdd sg13_lv_pmos w=300u l=0.13u ng=30  ; matched to XAP
 .ends ds_pairs

@@ -3,11 +3,4 @@
 XPAIRS in_p in_n out_p out_n tail_main tail_aux vdd ds_pairs
 XTAILS tail_main tail_aux aux0 aux1 aux2 pbias vdd vss ds_tails
 XLOADS out_p out_n vss ds_loads
-
-* ds_pairs wire estimates
-* They stand here because LVS refuses ideal elements in the schematic of a drawn cell.
-CWOP out_p vdd 20f
-CWON out_n vdd 20f
-CWTM tail_main vdd 10f
-CWTA tail_aux vdd 10f
 .ends transconductor

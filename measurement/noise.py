@@ -39,6 +39,17 @@ def devices(plot):
     return found
 
 
+def fold_extracted(power):
+    """Sum the fingers of an extracted cell, whose devices are renumbered x0, x1, ..., into that cell."""
+    folded = {}
+    for name, value in power.items():
+        parts = name.split(".")
+        if len(parts) > 3 and re.fullmatch(r"x\d+", parts[-2]):
+            name = ".".join(parts[:-2])
+        folded[name] = folded.get(name, 0.0) + value
+    return folded
+
+
 def identifier(text):
     return re.sub(r"[^a-z0-9]+", "_", text.lower()).strip("_") or "device"
 
@@ -88,6 +99,7 @@ def contributors(plot, frequency=FREQUENCY):
     if abs(error) > SUM_TOLERANCE:
         raise ValueError(f"device noise adds up to {100 * (1 + error):.2f}% of the total output noise")
 
+    power = fold_extracted(power)
     labels = short_names(list(power))
     ranked = sorted(power, key=lambda name: (-power[name], labels[name]))
     return [(labels[name], np.sqrt(power[name]) / gain, power[name] / total) for name in ranked]

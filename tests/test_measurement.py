@@ -371,3 +371,12 @@ def test_noise_missing_plot_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit):
         noise.guarded(noise.main)
+
+
+def test_noise_folds_extracted_fingers():
+    print("fingers of an extracted cell add up under the cell")
+    power = {"onoise_n.xdut.xgm.xpairs.x0.nsg13_lv_pmos": 1.0, "onoise_n.xdut.xgm.xpairs.x17.nsg13_lv_pmos": 2.0,
+             "onoise_n.xdut.xcm.xmsink_p.nsg13_lv_nmos": 0.5, "onoise_rsp": 0.25}
+    folded = noise.fold_extracted(power)
+    assert folded == {"onoise_n.xdut.xgm.xpairs": 3.0, "onoise_n.xdut.xcm.xmsink_p.nsg13_lv_nmos": 0.5,
+                      "onoise_rsp": 0.25}
