@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import time as clock
 from pathlib import Path
 
@@ -15,6 +16,7 @@ START, LENGTH = 200e-9, 1e-6
 AMPLITUDES = (4e-3, 8e-3)
 CODES = range(8)
 FLOOR_MARGIN_DB = 20.0
+PARALLEL_DECKS = 2
 
 BENCH = Path("benches/twotone.sp")
 FLOOR_BENCH = Path("benches/twotone_floor.sp")
@@ -22,7 +24,7 @@ TRAN = f"tran 0.1n {START + LENGTH:.6g} 0 0.2n"
 
 # Keep equal to the best code at tt. The product's code is static, so the gain that this code
 # gives at the other corners is the one the channel keeps over temperature.
-FIXED_CODE = 4
+FIXED_CODE = 2
 
 
 def write_spiceinit(folder):
@@ -86,8 +88,8 @@ def driver(title, bench, root, runs, netlist):
     return "\n".join(lines) + "\n"
 
 
-def channel_deck(root):
-    runs = [(parameters(code, amplitude), run_name(code, amplitude)) for code in CODES for amplitude in AMPLITUDES]
+def channel_deck(root, codes=CODES):
+    runs = [(parameters(code, amplitude), run_name(code, amplitude)) for code in codes for amplitude in AMPLITUDES]
     return driver("JOIDS two-tone code search", BENCH, root, runs, netlist=True)
 
 
@@ -144,9 +146,12 @@ def main():
         old.unlink(missing_ok=True)
     started = clock.time() - 1
 
-    # simulate every code at every amplitude
-    simulate(folder, "twotone_codes.sp", channel_deck(root))
-    simulate(folder, "twotone_floor.sp", floor_deck(root))
+    # simulate every code at every amplitude, the codes split over a few single-threaded decks
+    decks = [(f"twotone_codes_{part}.sp", channel_deck(root, CODES[part::PARALLEL_DECKS]))
+             for part in range(PARALLEL_DECKS)]
+    decks.append(("twotone_floor.sp", floor_deck(root)))
+    with ThreadPoolExecutor(len(decks)) as pool:
+        list(pool.map(lambda deck: simulate(folder, *deck), decks))
 
     # fit each code
     intercepts, largest = {}, {}
@@ -169,6 +174,7 @@ def main():
     report("oip3_gain_db", best_gain)
     report("fixed_code", FIXED_CODE)
     report("oip3_gain_fixed_db", fixed_gain)
+    report("a3_residual_pct", 100 * abs(intercepts[best].a3 / intercepts[0].a3))
 
     # show the simulator floor under the best code
     floor = tones(fresh(folder / "floor.raw", started), AMPLITUDES[-1])
