@@ -20,7 +20,7 @@ XMP3 pbias pbias vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4                ; tail ty
 * Replica branch for the CMFB reference
 XMP4 vref pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1                  ; tail type, about 12 uA at tt
 XRrep vref vss vss rppd w=1u l=215u                                    ; about 56 kOhm, sink share near a third at tt
-XMclamp vss vss vref vref sg13_lv_pmos w=3u l=0.5u ng=1                ; follows |Vth| of the pair, lowers vref when hot and fast
+XMclamp vss vss vref vref sg13_lv_pmos w=6u l=0.5u ng=1                ; follows |Vth| of the pair, holds vref near 0.37 V at ff, 85 C, 1.08 V
 
 * Input common-mode divider
 XRtop vdd vcm vss rppd w=1u l=361u                                     ; 0.79 of VDD, about 10 uA

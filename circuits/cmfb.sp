@@ -18,12 +18,12 @@ XMPtail tail tail_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1   ; 1:1, about 23 uA 
 * Error pair
 XMPsense mirror sense tail vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; bulk at vdd raises the sources for drain headroom
 XMPref sink_gate ref_div tail vdd sg13_lv_pmos w=8u l=0.5u ng=2     ; drives the sinks, so sense up pulls them up
-XMNload mirror mirror vss vss sg13_lv_nmos w=3u l=2u ng=1         ; sink L and current density
-XMNout sink_gate mirror vss vss sg13_lv_nmos w=3u l=2u ng=1       ; sink L and current density
+XMNload mirror mirror vss vss sg13_lv_nmos w=6u l=2u ng=1         ; sink L and current density
+XMNout sink_gate mirror vss vss sg13_lv_nmos w=6u l=2u ng=1       ; sink L and current density
 
 * Output sinks
-XMsink_p sink_p sink_gate vss vss sg13_lv_nmos w=80u l=2u ng=16       ; 4x the first cut's area at its W/L against flicker, Vgs under 0.5 V
-XMsink_n sink_n sink_gate vss vss sg13_lv_nmos w=80u l=2u ng=16       ; 4x the first cut's area at its W/L against flicker, Vgs under 0.5 V
+XMsink_p sink_p sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=32     ; 8x the first cut's area against flicker, low Vdsat keeps them linear at 47% share
+XMsink_n sink_n sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=32     ; 8x the first cut's area against flicker, low Vdsat keeps them linear at 47% share
 
 * Wire estimates
 Cwire_sense sense vss 10f                                    ; wire estimate

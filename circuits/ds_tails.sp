@@ -21,26 +21,26 @@ XB1N enb aux1 vss vss sg13_lv_nmos w=0.5u l=0.13u             ; as the inverter 
 XB2N enb aux2 vss vss sg13_lv_nmos w=0.5u l=0.13u             ; as the inverter NMOS
 
 * base, two units
-XUBA db pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1           ; DAC unit, 0.45% of the main tail at the tail density
-XUBB db pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1           ; same unit, separate for matching
+XUBA db pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; DAC unit, 0.48% of the main tail at the tail density
+XUBB db pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; same unit, separate for matching
 XSBA tail_aux enb db vdd sg13_lv_pmos w=4u l=0.13u            ; switch, a few mV drop
 XSBB tail_aux enb db vdd sg13_lv_pmos w=4u l=0.13u            ; same switch, one per unit
 
 * bit 0, one unit
-XU0A d0 pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1           ; same unit
+XU0A d0 pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; same unit
 XS0A tail_aux en0 d0 vdd sg13_lv_pmos w=4u l=0.13u            ; same switch
 
 * bit 1, two units
-XU1A d1 pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1           ; same unit
-XU1B d1 pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1           ; same unit
+XU1A d1 pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; same unit
+XU1B d1 pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; same unit
 XS1A tail_aux en1 d1 vdd sg13_lv_pmos w=4u l=0.13u            ; same switch
 XS1B tail_aux en1 d1 vdd sg13_lv_pmos w=4u l=0.13u            ; same switch
 
 * bit 2, four units
-XU2A d2 pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1           ; same unit
-XU2B d2 pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1           ; same unit
-XU2C d2 pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1           ; same unit
-XU2D d2 pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1           ; same unit
+XU2A d2 pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; same unit
+XU2B d2 pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; same unit
+XU2C d2 pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; same unit
+XU2D d2 pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; same unit
 XS2A tail_aux en2 d2 vdd sg13_lv_pmos w=4u l=0.13u            ; same switch
 XS2B tail_aux en2 d2 vdd sg13_lv_pmos w=4u l=0.13u            ; same switch
 XS2C tail_aux en2 d2 vdd sg13_lv_pmos w=4u l=0.13u            ; same switch
