@@ -3,7 +3,7 @@ JOIDS two-tone intermodulation
 .include circuits/joids_i.sp
 
 .param bit0 = 0 bit1 = 0 bit2 = 0
-.param tone = 4m
+.param tone = 2m
 .param tone_low = 10meg tone_high = 11meg
 
 * supply and code

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and its fix. The open
-ones are also listed in ``signoff/pending``.
+Each entry is a failure met while the channel was built, with its cause and its fix. The first
+group comes from the first cut, the second from the revision that brought the noise down and drew
+the transconductor core. The open ones are also listed in ``signoff/pending``.
 
 LO phases overlapped at ff_cold
 -------------------------------
@@ -77,14 +78,76 @@ over-cancelled, so the improvement was 3.0 dB at ss_cold and 3.2 dB at ff_cold. 
 the fifth order moves the slope less. The improvement is now 5.1 dB or more at the four corners.
 The optimum still lies past code 7 at ss_hot, where code 7 gives 5.9 dB.
 
-OIP3 improvement short at fast, hot and low supply (open)
---------------------------------------------------------
-At ff, 85 C and 1.08 V, a crossing corner run outside CI, the main pair's a3 with the auxiliary
-pair off is about twice that of the other corners, and the largest code cancels only 64% of it,
-so the improvement is 1.8 dB. The auxiliary pair there has only 20 mV of Vsd over its budget.
+Noise over the limit
+--------------------
+The first cut gave 6.1 nV/rtHz at 1 MHz at tt. Flicker noise of the 240/0.3 um main pair made 64%
+of the output noise power, and its channel noise another 18%. The main pair is now 780/0.65 um a
+device (507 um^2 of gate) at 2.65 mA of tail current, which keeps the first cut's W/L per unit of
+current, and the loads fell from 0.69 to about 0.47 kOhm to hold the output common mode. The CMFB
+sinks grew to 160/2 um. The noise bench gives 3.4 nV/rtHz at tt on the drawn core (see the README
+for the run and the contributors).
 
-Noise over the limit (open)
----------------------------
-The input-referred noise at 1 MHz is 6.1 nV/rtHz at tt. Flicker noise, mostly of the 240/0.3 um
-main pair, adds about 5 nV in quadrature to a thermal floor of about 3.5 nV, read at 100 MHz. Both the main pair's
-gate area and its gm must grow, which moves the baseband capacitance and the auxiliary sizing.
+Smaller sink share starved the sinks in the cold
+------------------------------------------------
+With loads of 0.42 kOhm the sinks carried 23% of the branch current at tt, but only 4.4% (36 uA a
+side) at ss_cold, where the loop gain fell to 15 dB and the output sat 7 mV under vref. The replica
+reference does not hold the sink share constant over temperature, because the vref clamp and the
+reference divider take part of the replica current. The loads are 0.47 kOhm, which keeps the share
+near a third at tt and 0.14 at ss_cold, and the sinks' noise falls with their area instead.
+
+Auxiliary pair ran out of range after the main pair grew
+--------------------------------------------------------
+The longer main pair runs nearer weak inversion, so its a3 with the auxiliary pair off rose from
+about -32 to -44. The 175/0.3 um auxiliary pair entered moderate inversion as its current rose,
+and 140 uA only brought a3 to -17. A DC sweep with an ideal auxiliary current, in a block bench
+that is not kept in the project, compared 175/0.3,
+500/0.3, 300/0.13 and 600/0.13 um pairs. The 300/0.13 um pair reaches the a3 zero at 64 uA at tt,
+and the current it needs rises only 2.0 times against the main tail current from ss_cold to
+ss_hot, where the first cut's pair needed about 4 times.
+
+DC sweep stalled at ff_wcs
+--------------------------
+After the bias core became a replica of the main pair, the ``aux_dc`` sweep at ff_wcs and in a
+few mismatch samples failed gmin and source stepping at every point and took minutes. Its
+tolerances (reltol 1e-6, abstol 1e-14, vntol 1e-9) were tighter than the PSP model converges to.
+At reltol 1e-5, abstol 1e-12 and vntol 1e-7 every corner runs in about two seconds, and the fitted
+a3 at tt agrees with the tight run to four digits at every code.
+
+Wire estimates refused by LVS
+-----------------------------
+LVS of ``ds_pairs`` refuses the ideal capacitors that stood in for its wiring. The channel now
+simulates the extracted core, whose own wiring replaces them, so they were removed.
+
+Extracted core slowed the transients
+------------------------------------
+Magic extracts each of the 212 fingers of ``ds_pairs`` as a device, so a channel transient at tt
+takes about five minutes where the schematic took one. The two-tone search now runs its codes in
+two single-threaded decks at once, which halves its time at each corner.
+
+Deep cancellation refused by the slope check
+--------------------------------------------
+Next to the a3 zero the fifth-order term sets the third-order product, so the IM3 slope between 4
+and 8 mV left 3 +- 0.3 dB/dB and the code was refused, even though its fitted OIP3 was the
+highest. In the sign-off run after the vref clamp and sink change, code 1 at ff_cold cancelled a3
+to 10% with a slope of 2.36, and the next valid code left 40%, so the OIP3 gain fell to 2.9 dB.
+The tones are now 2 and 4 mV, which cuts the fifth-order share of the product four times. Every
+code at the four corners then has a slope within the rule, and the fitted a3 of each code moved
+by under 1%. The slope rule itself is unchanged.
+
+OIP3 improvement short at fast, hot and low supply
+--------------------------------------------------
+At ff, 85 C and 1.08 V, a crossing corner outside CI, the main pair's a3 with the auxiliary pair
+off is two to three times that of the other corners. The cause is headroom. The low threshold
+there lowers the main tail node, while the output common mode stays near 0.4 V, and the CMFB sinks
+carry 40% of the branch near their saturation edge. The same block bench with a higher input common
+mode showed the pair's a3 falling from -139 to -72 for 60 mV more of Vsd, and wider sinks alone took it
+to -107. Three attempts are recorded:
+
+#. First cut, binary DAC of 20 uA units: OIP3 gain 1.8 dB from ``twotone`` (``make crossings``
+   of the first cut).
+#. Auxiliary pair 300/0.13 um, DAC from the replica bias with a base of two units: the a3 zero
+   needs about 350 uA against 121 uA at code 7, and the DC sweep predicts 2.0 dB at code 7
+   (``signoff sim benches/crossings.toml aux_dc`` on the design of that commit).
+#. The vref clamp doubled to 6/0.5 um, which holds the output at 0.37 V there, sinks of 160/2 um
+   and a DAC unit of 6.5 um: the main pair's a3 falls to about -72 and the DC sweep predicts
+   5.2 dB at code 7. The two-tone result of this design is in ``doc/crossings.rst``.

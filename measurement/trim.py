@@ -13,7 +13,7 @@ from .bench import fail, guarded, report, run_folder
 
 LOW, HIGH = 10e6, 11e6
 START, LENGTH = 200e-9, 1e-6
-AMPLITUDES = (4e-3, 8e-3)
+AMPLITUDES = (2e-3, 4e-3)
 CODES = range(8)
 FLOOR_MARGIN_DB = 20.0
 PARALLEL_DECKS = 2
