@@ -3,9 +3,15 @@ Design review
 
 The plan of the channel was reviewed before design by readers who had no part in it. The table
 keeps each finding that a simulation can show, with the test or run that covers it and its result
-on the current schematic. R1 to R9 come from the first review, C1 to C3 from a second review of the
-plan. A result names the bench and the run that made it. "CI run" is ``signoff run
-signoff/joids.toml`` on this commit, at the four corners of the sign-off configuration.
+on the current design. R1 to R9 come from the first review and C1 to C3 from a second review of
+the plan. N1 to N5 were measured on the first cut, V1 to V4 come from the review of the revision
+that followed it, and W1 and W2 from the review of the auxiliary current law before it was built.
+
+A result names the run that made it. "Sign-off run" is ``signoff run signoff/joids.toml`` of
+2026-12-23 on the commit that carries this table, at the four corners of the sign-off
+configuration, with ``ds_pairs`` extracted from its layout and every other cell from its
+schematic. "Crossing run" is ``make crossings`` on the same design, whose figures are in
+``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -24,50 +30,52 @@ signoff/joids.toml`` on this commit, at the four corners of the sign-off configu
      - Sense and reference pass through the same rppd ratio (0.555) before the PMOS error pair.
      - ``cmfb_loop`` at every corner; ``oppoint`` prints the output common mode, the reference
        and each sink's Vds and current.
-     - Crossover found at all four corners, phase margin 74.3 to 84.1 deg. Output common mode
-       within 7 mV of vref at every corner.
+     - Sign-off run: crossover at all four corners, phase margin 85.9 to 91.1 deg. Output common
+       mode within 3 mV of vref at every corner.
    * - R2
      - A one-sided CMFB against a common mode that follows temperature cut the sinks off at
        ff_cold and pushed them toward triode at ss_hot.
      - high
      - vref comes from a replica branch (tail-type PMOS into rppd) with a PMOS clamp, so the
        sinks carry a share of the branch current at every corner.
-     - ``oppoint`` at all four corners; goal ``oppoint.sink_p_margin_v`` at least 0.
-     - Sink share 0.15 (ss_cold) to 0.35 (ff_cold), sink Vds minus Vdsat 0.199 V or more.
+     - ``oppoint`` at all four corners; row ``sink_headroom`` at least 0.
+     - Sign-off run: sink share 0.14 (ss_cold) to 0.36 (ff_cold), sink Vds minus Vdsat 0.197 V
+       or more.
    * - R3
      - Hold-mode mixer gain differs from 2/pi, so gain must be taken at the pins.
      - high
      - ``channel`` divides the output IF bin by the pins' RF bin, both by FFT.
-     - ``channel`` at every corner prints ``pin_mv``; model comparison comes with the model.
-     - Pin amplitude 6.71 mV of an 8.94 mV source at tt. Model row pending.
+     - ``channel`` at every corner prints ``pin_mv``; the model comparison comes with the model.
+     - Sign-off run: pin amplitude 6.40 mV of an 8.94 mV source at tt. Model row pending.
    * - R4
      - An auxiliary pair at 4% of the current cancels only a third of a3.
      - high
-     - Auxiliary pair 175/0.3 um a side, DAC unit 20 uA, DC sweep of the transfer at every code.
-     - ``aux_dc`` at every corner prints a1, a3 and the optimum current against the DAC range.
-     - The a3 zero lies at code 5.3 at tt, 2.3 at ss_cold and 1.9 at ff_cold, and past code 7 at
-       ss_hot (``opt_in_range`` 0, a printed-only row). See C3.
+     - Auxiliary pair 300/0.13 um a side, DAC of a base and equal steps, DC sweep of the
+       transfer at every code (see N2).
+     - ``aux_dc`` at every corner; row ``aux_gain`` on the predicted OIP3 gain at the best code.
+     - Sign-off run: the a3 zero lies between codes 0 and 7 at the four corners, predicted OIP3
+       gain 10.9 dB (ff_cold) to 13.7 dB.
    * - R5
      - The auxiliary pair's drain capacitance was left out of the output pole.
      - medium
      - Budget 1.0 pF a side.
-     - ``bandwidth`` at every corner.
-     - 313 MHz (ss_cold) to 420 MHz on the schematic. The extracted core comes with the layout.
+     - ``bandwidth`` at every corner, on the extracted core.
+     - Sign-off run: 235 MHz (ss_cold) to 332 MHz.
    * - R6
      - Fifth order and a single-amplitude search can pick a sweet spot that is not an intercept,
        and a stale run can pass.
      - high
-     - Two amplitudes (4 and 8 mV a tone), OIP3 from the fitted cubic term, slope within
+     - Two amplitudes (2 and 4 mV a tone), OIP3 from the fitted cubic term, slope within
        3 +- 0.3 dB/dB, fresh runs only, floor shown from a linear network.
      - ``twotone`` at every corner; unit tests of the fit with a known fifth-order term.
-     - Slope refuses codes 5 and 6 at tt and code 2 in the cold. Floor more than 127 dB under
-       the best code at every corner.
+     - Sign-off run: every code has a valid slope at the four corners, floor at least 127 dB
+       under the best code.
    * - R7
      - A tail sized at ss_cold leaves saturation at ss_hot.
      - medium
-     - Main tail 900/0.5 um at 2 uA/um, sized at ss_hot.
-     - ``oppoint`` at ss_hot and ss_cold; goal ``oppoint.tail_main_margin_v`` at least 0.
-     - Main tail Vds minus Vdsat 0.070 V at ss_hot, 0.120 V at ss_cold.
+     - Main tail 1350/0.5 um at 2 uA/um, sized at ss_hot.
+     - ``oppoint`` at ss_hot and ss_cold; row ``tail_headroom`` at least 0.
+     - Sign-off run: main tail Vds minus Vdsat 0.085 V at ss_hot, 0.142 V at ss_cold.
    * - R8
      - A stuck or missing start-up device is invisible in every operating point, and a fast ramp
        can start the core without it.
@@ -76,35 +84,125 @@ signoff/joids.toml`` on this commit, at the four corners of the sign-off configu
        pull-up holds the core off without it.
      - ``startup`` at both ramps and every corner prints the injector current; the planted fault
        ``no_startup`` must fail the start-up row.
-     - Injector 0.27 nA at tt against 47.5 uA in the bias diode. With the fault applied to a copy,
-       ``signoff sim`` of ``startup`` at tt leaves the tail at 0.2 to 0.3 uA after both ramps,
-       and the faults check of the CI run passes.
+     - Sign-off run: injector 0.28 nA at tt against 47 uA in the bias diode, at most 0.55 nA at
+       every corner. The faults check of the run passes.
    * - R9
      - A centre tap carrying DC would pull the ``vcm`` divider.
      - low
      - The source's centre tap must carry no DC.
      - ``channel`` prints the shift of ``vcm`` with the source attached.
-     - Shift of about 1 nV at tt.
+     - Sign-off run: shift of about 5 nV at tt.
    * - C1
      - At ss_hot the output common mode of 0.58 V left the auxiliary pair about 0.06 V of Vsd.
      - high
-     - The vref replica is clamped by a PMOS diode, so the hot common mode is 0.42 V.
-     - ``oppoint`` at all four corners; goal ``oppoint.aux_budget_margin_v`` (auxiliary Vsd less
-       4kT/q and 50 mV of swing) at least 0.
-     - Auxiliary Vsd 0.24 V at ss_hot, margin 0.070 V over the budget. At the crossing corner
-       ff_hot_low the margin is 0.020 V.
+     - The vref replica is clamped by a PMOS diode, so the hot common mode is 0.41 V.
+     - ``oppoint`` at all four corners; row ``aux_headroom`` (auxiliary Vsd less 4kT/q and
+       50 mV of swing) at least 0.
+     - Sign-off run: auxiliary Vsd 0.243 V at ss_hot, 0.070 V over the budget. See W2 for the
+       crossing.
    * - C2
      - An AC-coupled LNA leaves the pins and pair gates without DC bias.
      - high
      - The leaf ``rf_bias`` ties each pin to ``vcm`` through 5 kOhm of rppd.
-     - ``channel_ac`` with 10 pF coupling and the source's tap at ground; goals on its
-       conversion gain (at least 8 dB) and on the pins' DC error (at most 10 mV).
-     - Conversion gain 12.03 dB at tt and 11.15 dB at ss_hot. Pins within 9 uV of vcm.
+     - ``channel_ac`` with 10 pF coupling and the source's tap at ground; rows on its conversion
+       gain (at least 8 dB) and on the pins' DC error (at most 10 mV).
+     - Sign-off run: conversion gain 13.59 dB at tt and 12.41 dB at ss_hot. Pins within 15 uV of
+       vcm.
    * - C3
      - The plan's 30% residual a3 gives 3.0 dB of OIP3 improvement, not 4 dB.
      - high
      - Budget below 23% for the code error and all other sources together.
-     - ``twotone`` at every corner; ``aux_dc`` prints where the optimum falls in the DAC range.
-     - Holds for the plan. With a 40 uA unit the cold optimum fell near code 1 and the cold
-       corners gave 3.0 and 3.2 dB. With a 20 uA unit the improvement is 5.1 dB (ff_cold) to
-       9.2 dB (tt). The crossing corner ff_hot_low gives 1.8 dB and is listed as pending.
+     - ``twotone`` at every corner prints the residual a3 at the best code
+       (``a3_residual_pct``).
+     - Sign-off run: residual 4.0% (ss_hot) to 10.4% (ff_cold) on the extracted core, OIP3 gain
+       9.0 dB (ss_cold) to 12.7 dB.
+   * - N1
+     - Noise at 1 MHz was 6.06 nV/rtHz at tt, 64% of it the main pair's flicker noise.
+     - high
+     - Main pair 780/0.65 um (507 um^2) at 2.65 mA, loads 0.47 kOhm, CMFB sinks 160/2 um.
+     - ``noise`` at tt (row ``noise``), and a printed-only row at every corner.
+     - Sign-off run: 3.41 nV/rtHz at tt, 2.83 to 3.99 nV/rtHz over the corners.
+   * - N2
+     - The DC a3 zero fell near code 2 in the cold and past code 7 at ss_hot, and no code
+       reached it at ff, 85 C, 1.08 V.
+     - high
+     - DAC unit from a bias core whose degenerated device is a replica of the main pair, a
+       shorter auxiliary pair, and a base of two units under codes 1 to 7 (see V3 and V4).
+     - ``aux_dc`` at every corner and crossing; ``twotone`` at every corner.
+     - Sign-off run: best codes 1 (ff_cold) to 4 (ss_hot) by ``twotone``. Crossing run:
+       ff_hot_low in ``doc/crossings.rst``.
+   * - N3
+     - The cancellation depends on the match of the two pairs and of the DAC units, and only
+       the offset had a mismatch run.
+     - medium
+     - The DC sweep runs 30 fixed-seed mismatch samples at tt and at ss_cold.
+     - Row ``aux_gain_mismatch``: each sample's best code keeps at least 4 dB of predicted
+       OIP3 gain.
+     - Sign-off run: lowest sample 8.5 dB (ss_cold, sample 26). The offset row has sigma
+       1.39 mV and mean 0.05 mV over its 30 samples.
+   * - N4
+     - ``make channel`` ran without installing the Python packages that its scripts import.
+     - low
+     - One ``deps`` target, on which every simulating and testing target depends.
+     - ``make channel`` in a clean clone with an empty HOME and a Python without numpy;
+       ``.ci/run`` in a clean clone.
+     - Both ran and installed numpy, scipy and pytest first.
+   * - N5
+     - The two-tone decks were built from strings inside the search script.
+     - low
+     - ``benches/twotone.sp`` and ``benches/twotone_floor.sp`` are plain decks with the code and
+       the tone amplitude as parameters. The script runs them and measures.
+     - Unit tests of the driver deck; ``twotone`` at every corner.
+     - Sign-off run: ``twotone`` passes at the four corners.
+   * - V1
+     - Quieter sinks at a lower gm/Id raise their gate past 0.6 V, where the error amplifier's
+       output device leaves saturation at ss_hot.
+     - high
+     - Sinks grew in area at a lower current density, so their gate falls. The error pair's
+       mirror keeps the sinks' L and density.
+     - ``oppoint`` prints ``sink_gate_v`` and ``amp_out_margin_v``; ``cmfb_loop`` at every
+       corner.
+     - Sign-off run: sink gate 0.36 to 0.40 V, output device 0.19 V or more over its Vdsat,
+       crossover at every corner.
+   * - V2
+     - At the planned sizes the noise budget closed only 5% under the limit.
+     - medium
+     - Main pair above 450 um^2, quieter sinks.
+     - ``noise`` prints its five largest contributors.
+     - Sign-off run at tt: the drawn core 2.75 nV/rtHz (65% of the power), each source
+       resistor 0.90, each switch of the conducting diagonal 0.70.
+   * - V3
+     - A PTAT share cannot give the auxiliary current its temperature law, and a difference of
+       two currents multiplies every error in the cold.
+     - high
+     - The DAC copies pbias from a bias core whose degenerated device has the main pair's L and
+       current density, built from one resistor type and one mirror. The shorter auxiliary pair
+       needs a ratio to the main current that rises 2.0 times from ss_cold to ss_hot, where the
+       first cut's pair needed about 4 times.
+     - ``aux_dc`` at every corner and crossing, and its mismatch row at tt and ss_cold.
+     - Sign-off run: see N2 and N3.
+   * - V4
+     - One code from either end is too weak a rule, because the auxiliary pair's own a1 loss
+       tightens the residual a3 budget.
+     - high
+     - Every corner and crossing is judged on OIP3 gain. Code 000 stays off and codes 1 to 7
+       are a base of two units plus one unit a step.
+     - Row ``aux_gain`` (at least 4.5 dB predicted) at every corner, ``twotone`` (at least
+       4 dB) at every corner, ``make crossings``.
+     - Sign-off run: predicted 10.9 dB or more, ``twotone`` 9.0 dB or more. Crossing run: see
+       ``doc/crossings.rst``.
+   * - W1
+     - At ff, 85 C and 1.08 V the main pair's a3 with the auxiliary pair off was 3.5 times that of
+       tt, and code 7 predicted only 2.0 dB of OIP3 gain.
+     - high
+     - The vref clamp was doubled, so the output sits 30 mV lower there, and the sinks and the
+       DAC unit grew.
+     - ``aux_dc`` and ``twotone`` in the crossing run.
+     - Crossing run: see ``doc/crossings.rst``.
+   * - W2
+     - At ff, 85 C and 1.08 V the short auxiliary pair had 0.125 V of Vsd at code 4, 48 mV under
+       the headroom budget.
+     - medium
+     - The same lower hot common mode.
+     - ``oppoint`` in the crossing run.
+     - Crossing run: see ``doc/crossings.rst``.
