@@ -1,5 +1,5 @@
 JOIDS two-tone simulator floor
-.param tone = 8m
+.param tone = 4m
 .param tone_low = 10meg tone_high = 11meg
 
 * two tones per side behind 50 ohm, centre tap held

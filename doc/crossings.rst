@@ -36,7 +36,9 @@ That file includes the sign-off configuration and adds the three corners, and it
 Results
 -------
 
-All figures below come from one ``make crossings`` run on the schematic of 2026-12-23.
+All figures below come from one ``make crossings`` run of 2026-12-23, on the design of the
+sign-off run named in the README, with ``ds_pairs`` extracted from its layout. The bandwidth, noise
+and operating-point benches use code 4, as in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -46,47 +48,72 @@ All figures below come from one ``make crossings`` run on the schematic of 2026-
      - ss_bcs
      - ff_wcs
    * - Conversion gain (dB)
-     - 11.23
-     - 11.59
-     - 12.39
+     - 12.82
+     - 13.01
+     - 14.09
    * - Power (mW)
-     - 3.78
-     - 4.34
-     - 4.05
+     - 4.89
+     - 5.48
+     - 5.00
    * - Bandwidth (MHz)
-     - 373
-     - 396
-     - 340
+     - 280
+     - 300
+     - 270
    * - OIP3 at the best code (dBV)
-     - 5.2 (code 7)
-     - 17.6 (code 3)
-     - 16.6 (code 6)
+     - 8.7 (code 7)
+     - 23.8 (code 1)
+     - 19.2 (code 4)
    * - OIP3 gain over code 0 (dB)
-     - **1.8**
-     - 10.3
-     - 10.0
+     - 5.1
+     - 15.9
+     - 11.9
+   * - Residual a3 at the best code
+     - 20%
+     - 2%
+     - 5%
+   * - OIP3 gain at the fixed code 2 (dB)
+     - 1.9
+     - 5.1
+     - 5.1
+   * - OIP3 gain predicted from the DC sweep (dB)
+     - 5.2 (code 7)
+     - 13.3 (code 1)
+     - 12.5 (code 4)
+   * - Lowest predicted OIP3 gain, 30 mismatch samples (dB)
+     - 4.4
+     - 10.8
+     - 10.6
    * - Noise at 1 MHz (nV/rtHz)
-     - 6.6
-     - 6.2
-     - 5.9
+     - 3.78
+     - 3.45
+     - 3.38
    * - CMFB phase margin (deg)
-     - 80.5
-     - 80.7
-     - 76.7
+     - 87.8
+     - 88.4
+     - 86.7
    * - Main tail after both ramps (uA)
-     - 1859
-     - 1918
-     - 1614
+     - 2871
+     - 2871
+     - 2406
    * - Auxiliary Vsd less 4kT/q and 50 mV (V)
-     - 0.020
-     - 0.135
-     - 0.104
+     - **-0.009**
+     - 0.145
+     - 0.083
    * - Main tail Vds less Vdsat (V)
-     - 0.125
-     - 0.120
-     - 0.229
+     - 0.139
+     - 0.140
+     - 0.249
+   * - Sink gate (V)
+     - 0.397
+     - 0.429
+     - 0.364
+   * - Error amplifier output device Vds less Vdsat (V)
+     - 0.101
+     - 0.250
+     - 0.192
 
-The OIP3 gain misses at ff_hot_low. There the main pair's a3 with the auxiliary pair off is
--56.7 against about -31 at the other corners, and at the largest code the auxiliary pair still
-cancels only 64% of it. Its Vsd exceeds 4kT/q and the swing by only 20 mV. The case is listed in
-``signoff/pending`` as ``crossing_ff_hot_low``. Noise misses at every corner, as at tt.
+The OIP3 gain now holds at every crossing. At ff_hot_low the best code is the top one, and the
+residual a3 there is 20%, so that corner has little range left above it. The auxiliary pair's
+headroom misses its budget at ff_hot_low by 9 mV at code 4. It is listed in ``signoff/pending`` as
+``crossing_ff_hot_low``. The first cut's crossing run gave an OIP3 gain of 1.8 dB at ff_hot_low,
+and the three attempts that raised it are in ``doc/design_failures.rst``.

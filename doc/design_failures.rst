@@ -134,6 +134,19 @@ The tones are now 2 and 4 mV, which cuts the fifth-order share of the product fo
 code at the four corners then has a slope within the rule, and the fitted a3 of each code moved
 by under 1%. The slope rule itself is unchanged.
 
+DC prediction reads high beside the a3 zero
+-------------------------------------------
+On the schematic the DC sweep and ``twotone`` agree within 0.4 dB on the OIP3 of codes that leave
+20% or more of a3, and at ss_hot within 0.34 dB at the best code. At the best code of tt the DC
+sweep reads 0.95 dB high, and at ss_cold 4.7 dB high (``signoff sim`` of both benches with
+``--schematic`` at the four corners). The two-tone a3 sits about 3% (tt) to 6% (ss_cold) of the
+pair-off a3 above the DC one at every code. The DC sweep drives the pair's gates from ideal
+sources, so it leaves out what the 10 MHz tones see through the mixer's source impedance and the
+pair's nonlinear gate capacitance. Beside the zero that small offset sets the result. The binding
+row is the two-tone one, and it holds with 9 dB or more at the four corners and 5.1 dB or more at
+the crossings. The predicted rows screen the corners, crossings and mismatch samples. The mismatch
+samples were not run through ``twotone``. The case is listed in ``signoff/pending``.
+
 OIP3 improvement short at fast, hot and low supply
 --------------------------------------------------
 At ff, 85 C and 1.08 V, a crossing corner outside CI, the main pair's a3 with the auxiliary pair

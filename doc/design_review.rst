@@ -130,7 +130,7 @@ schematic. "Crossing run" is ``make crossings`` on the same design, whose figure
        shorter auxiliary pair, and a base of two units under codes 1 to 7 (see V3 and V4).
      - ``aux_dc`` at every corner and crossing; ``twotone`` at every corner.
      - Sign-off run: best codes 1 (ff_cold) to 4 (ss_hot) by ``twotone``. Crossing run:
-       ff_hot_low in ``doc/crossings.rst``.
+       code 7 at ff_hot_low, 1 at ss_bcs and 4 at ff_wcs.
    * - N3
      - The cancellation depends on the match of the two pairs and of the DAC units, and only
        the offset had a mismatch run.
@@ -189,8 +189,10 @@ schematic. "Crossing run" is ``make crossings`` on the same design, whose figure
        are a base of two units plus one unit a step.
      - Row ``aux_gain`` (at least 4.5 dB predicted) at every corner, ``twotone`` (at least
        4 dB) at every corner, ``make crossings``.
-     - Sign-off run: predicted 10.9 dB or more, ``twotone`` 9.0 dB or more. Crossing run: see
-       ``doc/crossings.rst``.
+     - Sign-off run: predicted 10.9 dB or more, ``twotone`` 9.0 dB or more. Crossing run:
+       predicted 5.2 dB or more, ``twotone`` 5.1 dB or more (ff_hot_low). On the schematic the
+       prediction reads up to 4.7 dB high beside the a3 zero (see the design failures), which
+       is listed as pending.
    * - W1
      - At ff, 85 C and 1.08 V the main pair's a3 with the auxiliary pair off was 3.5 times that of
        tt, and code 7 predicted only 2.0 dB of OIP3 gain.
@@ -198,11 +200,12 @@ schematic. "Crossing run" is ``make crossings`` on the same design, whose figure
      - The vref clamp was doubled, so the output sits 30 mV lower there, and the sinks and the
        DAC unit grew.
      - ``aux_dc`` and ``twotone`` in the crossing run.
-     - Crossing run: see ``doc/crossings.rst``.
+     - Crossing run: a3 with the pair off -76 at ff_hot_low, OIP3 gain 5.1 dB at code 7 with
+       20% residual a3, lowest of 30 mismatch samples 4.4 dB predicted.
    * - W2
      - At ff, 85 C and 1.08 V the short auxiliary pair had 0.125 V of Vsd at code 4, 48 mV under
        the headroom budget.
      - medium
      - The same lower hot common mode.
      - ``oppoint`` in the crossing run.
-     - Crossing run: see ``doc/crossings.rst``.
+     - Crossing run: auxiliary Vsd 0.164 V, 9 mV under the budget at code 4. Listed as pending.

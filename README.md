@@ -18,50 +18,87 @@ pairs. The IP has no clocked logic.
             vcm <--------------------------------------------- [cgm_bias] --pbias, nbias, vref
 ```
 
-This is a first cut on transistors. It is simulated from the schematic with junction areas and
-estimated wire loads. Only the transconductor core `ds_pairs` is drawn, the channel still
-simulates its schematic, and the design is not signed off.
+The transconductor core `ds_pairs` is drawn, and every bench of the channel simulates its
+extracted netlist (capacitance only). Every other cell is simulated from its schematic, with
+junction areas and estimated wire loads. The Verilog-A model and the datasheet are not built yet,
+so the design is not signed off.
 
 ## Results
 
-Every figure comes from the sign-off run `signoff run signoff/joids.toml` of 2026-12-23 on the
-schematic, at the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C;
-ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). They predate the resize of the pairs in
-`ds_pairs` to their drawn sizes (main 780/0.65 um, auxiliary 260/0.3 um), with which the channel
-has not been run yet.
+Every figure in this section comes from the sign-off run `signoff run signoff/joids.toml` of
+2026-12-23 on the commit that carries this README, at the four corners of the configuration (tt:
+1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). Its last line
+was SIGNOFF OPEN, with the model row as its only open item. The source of a figure is "extracted
+core" where `ds_pairs` comes from its layout and the rest from schematics.
 
-| Row | Limit | tt | Worst (corner) | Status |
-|---|---|---|---|---|
-| Conversion gain, pins to baseband, -40 dBm | at least 8 dB | 12.00 dB | 11.13 dB (ss_hot) | met, schematic |
-| Baseband -3 dB bandwidth | at least 150 MHz | 366 MHz | 313 MHz (ss_cold) | met, schematic |
-| Baseband OIP3 at the best code | at least +3 dBVpeak | +16.1 dBV (code 7) | +11.9 dBV (ss_hot) | met, schematic |
-| OIP3 gain over the auxiliary pair off | at least 4 dB | 9.2 dB | 5.1 dB (ff_cold) | met, schematic |
-| Noise at 1 MHz, baseband input, LO static (.noise estimate) | at most 4 nV/rtHz | 6.1 nV/rtHz | 6.9 nV/rtHz (ss_hot) | missed, schematic |
-| CMFB phase margin | at least 55 deg | 78.5 deg | 74.3 deg (ff_cold) | met, schematic |
-| Power with the LO buffers | at most 8 mW | 4.18 mW | 5.36 mW (ff_cold) | met, schematic |
-| Main tail current after a 1 us and a 100 us ramp | at least 100 uA | 1760 uA | 1055 uA (ss_cold) | met, schematic |
-| Output offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 3.35 mV | | met, schematic |
-| Model against transistors, conversion gain | at most 0.5 dB | | | not built |
-| In-band IIP3 from the model (stretch) | at least +1 dBm | | | not built |
+| Row | Limit | tt | Worst (corner) | Status | Source |
+|---|---|---|---|---|---|
+| Conversion gain, pins to baseband, -40 dBm | at least 8 dB | 13.57 dB | 12.39 dB (ss_hot) | met | extracted core |
+| Baseband -3 dB bandwidth | at least 150 MHz | 285 MHz | 235 MHz (ss_cold) | met | extracted core |
+| Baseband OIP3 at the best code | at least +3 dBVpeak | +19.9 dBV (code 2) | +15.4 dBV (ss_cold) | met | extracted core |
+| OIP3 gain over the auxiliary pair off | at least 4 dB | 12.4 dB | 9.0 dB (ss_cold) | met | extracted core |
+| Noise at 1 MHz, baseband input, LO static (.noise estimate) | at most 4 nV/rtHz | 3.41 nV/rtHz | 3.99 nV/rtHz (ss_hot) | met | extracted core |
+| CMFB phase margin | at least 55 deg | 87.5 deg | 85.9 deg (ff_cold) | met | extracted core |
+| Power with the LO buffers | at most 8 mW | 5.21 mW | 6.56 mW (ff_cold) | met | extracted core |
+| Main tail current after a 1 us and a 100 us ramp | at least 100 uA | 2617 uA | 1553 uA (ss_cold) | met | extracted core |
+| Output offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 1.39 mV (mean 0.05 mV) | | met | extracted core |
+| Model against transistors, conversion gain | at most 0.5 dB | | | not built | |
+| In-band IIP3 from the model (stretch) | at least +1 dBm | | | not built | |
 
 Noise and power are rows at tt alone. Their figures at the other corners come from the same run,
 where the channel bench and a printed-only noise row run at every corner. The gain, bandwidth,
 noise and operating-point benches use code 4, and the OIP3 rows use each corner's best code.
 
-The same run holds rows of the project's own, which keep cases found in the design review.
+The same run holds rows of the project's own, which keep cases found in the design review. All
+of them come from the extracted core.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| Auxiliary pair Vsd less 4kT/q and 50 mV, code 4 | at least 0 V | 0.117 V | 0.070 V (ss_hot) |
-| Main tail Vds less Vdsat | at least 0 V | 0.174 V | 0.070 V (ss_hot) |
-| CMFB sinks' Vds less Vdsat | at least 0 V | 0.227 V | 0.199 V (ss_hot) |
-| Conversion gain with a 10 pF coupled source | at least 8 dB | 12.03 dB | 11.15 dB (ss_hot) |
-| Pins' DC error against vcm, coupled source | at most 10 mV | 0.003 mV | 0.009 mV (ff_cold) |
-| DC optimum of the auxiliary current inside the DAC range (stretch) | 1 | 1 (code 5.3) | 0 (ss_hot) |
+| Auxiliary pair Vsd less 4kT/q and 50 mV, code 4 | at least 0 V | 0.109 V | 0.070 V (ss_hot) |
+| Main tail Vds less Vdsat | at least 0 V | 0.195 V | 0.085 V (ss_hot) |
+| CMFB sinks' Vds less Vdsat | at least 0 V | 0.222 V | 0.197 V (ss_hot) |
+| Conversion gain with a 10 pF coupled source | at least 8 dB | 13.59 dB | 12.41 dB (ss_hot) |
+| Pins' DC error against vcm, coupled source | at most 10 mV | 0.007 mV | 0.015 mV (ff_cold) |
+| OIP3 gain predicted from the DC sweep at the best code | at least 4.5 dB | 11.4 dB | 10.9 dB (ff_cold) |
+| The same, lowest of 30 mismatch samples at tt and at ss_cold | at least 4 dB | | 8.5 dB (ss_cold) |
+
+### Auxiliary code
+
+The code is static, so you choose it once. The table gives the best code that the two-tone search
+finds at each corner, and the OIP3 gain that the typical corner's best code (2) keeps at the
+others, which is what a part trimmed at room temperature gives over temperature.
+
+| Corner | Best code | OIP3 gain at the best code | Residual a3 | OIP3 gain at code 2 |
+|---|---|---|---|---|
+| tt | 2 | 12.4 dB | 4.7% | 12.4 dB |
+| ss_hot | 4 | 12.7 dB | 4.0% | 4.3 dB |
+| ss_cold | 2 | 9.0 dB | 10.3% | 9.0 dB |
+| ff_cold | 1 | 9.1 dB | 10.4% | 2.9 dB |
+
+The residual a3 is the best code's a3 over that of code 0, against a budget of 23%. On the
+schematic of `ds_pairs` (`signoff sim signoff/joids.toml twotone --corner tt,ss_hot,ss_cold,ff_cold
+--schematic`) it is 4.7%, 4.0%, 10.4% and 10.4%, so the drawn core moves it by under 0.1 points.
+
+### Noise budget
+
+The noise bench prints the five largest contributors at 1 MHz, referred to the baseband input.
+Magic extracts each finger of `ds_pairs` as a device, so the bench sums the drawn core's fingers
+under the cell.
+
+| Contributor at tt | Input noise | Share of the power |
+|---|---|---|
+| ds_pairs, both pairs | 2.75 nV/rtHz | 65.2% |
+| source resistor RSP | 0.90 nV/rtHz | 7.0% |
+| source resistor RSN | 0.90 nV/rtHz | 7.0% |
+| mixer switch XM1 | 0.70 nV/rtHz | 4.2% |
+| mixer switch XM2 | 0.70 nV/rtHz | 4.2% |
+| all others | 1.20 nV/rtHz | 12.4% |
+| total | 3.41 nV/rtHz | 100% |
 
 Every unmet row, and every part of the IP not built yet, is listed in `signoff/pending` with its
-figure and reason. The design review and its coverage are in `doc/design_review.rst`, and each
-failure met while designing is in `doc/design_failures.rst`.
+figure and reason. The design review and its coverage are in `doc/design_review.rst`, each failure
+met while designing is in `doc/design_failures.rst`, and the crossing corners are in
+`doc/crossings.rst`.
 
 ## Use
 
@@ -93,8 +130,8 @@ outside CI with `make crossings`. Their results are in `doc/crossings.rst`.
 | rf_p, rf_n | in | RF pins, DC at vcm through the internal 5 kOhm bias resistors |
 | vcm | out | 0.21 VDD, return for the source's centre tap, which must carry no DC |
 | clk_p, clk_n | in | CMOS clock, 0 to VDD, 50% duty, complementary |
-| aux0, aux1, aux2 | in | static CMOS code of the auxiliary current, 000 turns the pair off |
-| out_p, out_n | out | baseband, 0.43 V common mode at tt, 0.36 to 0.43 V over the corners, 0.5 pF each |
+| aux0, aux1, aux2 | in | static CMOS code of the auxiliary current, 000 turns the pair off, 1 to 7 give 3 to 9 DAC units |
+| out_p, out_n | out | baseband, 0.41 V common mode at tt, 0.35 to 0.41 V over the corners, 0.5 pF each |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 A static clock with clk_p high and clk_n low parks the mixer with one diagonal on.
@@ -103,26 +140,28 @@ A static clock with clk_p high and clk_n low parks the mixer with one diagonal o
 
 | Bench | Analysis | Run time at tt |
 |---|---|---|
-| channel | transient, LO 2 GHz, RF 2.02 GHz, FFT of pins and output | 64 s |
-| channel_ac | the same with a capacitively coupled source | 66 s |
-| twotone | transients, codes 0 to 7 at 4 and 8 mV a tone, and a linear-network floor | 71 s |
-| bandwidth | AC, clock parked | 1.1 s |
-| noise | .noise, clock parked, and the five largest contributors | 1.4 s |
-| cmfb_loop | AC, Tian's two injections at the sink drains | 1.3 s |
-| startup | supply ramps of 1 us and 100 us | 1.8 s |
-| offset | ramp and settle, 30 mismatch samples | 4.4 s |
-| oppoint | ramp and settle, headroom of tails, pairs and sinks | 1.2 s |
-| aux_dc | DC sweep of the baseband at every code | 2.6 s |
+| channel | transient, LO 2 GHz, RF 2.02 GHz, FFT of pins and output | 344 s |
+| channel_ac | the same with a capacitively coupled source | 335 s |
+| twotone | transients, codes 0 to 7 at 2 and 4 mV a tone in two decks, and a linear-network floor | 167 s |
+| bandwidth | AC, clock parked | 4.9 s |
+| noise | .noise, clock parked, and the five largest contributors | 5.3 s |
+| cmfb_loop | AC, Tian's two injections at the sink drains | 4.9 s |
+| startup | supply ramps of 1 us and 100 us | 10.5 s |
+| offset | ramp and settle, 30 mismatch samples | 21.6 s |
+| oppoint | ramp and settle, headroom of tails, pairs, sinks and the error amplifier | 4.9 s |
+| aux_dc | DC sweep of the baseband at every code, and 30 mismatch samples | 38.2 s |
 
 Run times are wall-clock times of `signoff sim signoff/joids.toml BENCH --corner tt` on 8 cores,
-where the runs of one bench go in parallel. The whole sign-off run, planted fault included, took
-3 min 7 s on the same machine (19 min of CPU time), against the 30-minute aim for CI.
+where the runs of one bench go in parallel, and the three long benches ran side by side. They
+include extracting `ds_pairs`, whose 212 fingers make the transients about five times slower than
+on the schematic. The whole sign-off run took 10 min 55 s on the same machine (79 min of CPU
+time), planted fault included, against the 30-minute aim for CI.
 
 ## Layout
 
 `ds_pairs` is one row of PMOS units in a shared n-well inside an ntap ring at vdd. Each main
 device is six units of 13 fingers (10 um by 0.65 um) and each auxiliary device is two units of
-13 fingers (10 um by 0.3 um). The main units are interleaved ABBA-wise, the auxiliary units sit
+15 fingers (10 um by 0.13 um). The main units are interleaved ABBA-wise, the auxiliary units sit
 at the centre, and the right half mirrors the left, so that every device has its centroid at the
 middle of the row. A dummy of two fingers, with gate, source and drain at vdd, closes each end.
 Sources and drains rise to Metal2 tracks that run over the fingers, with the two outputs between
@@ -138,27 +177,27 @@ neighbours. The gates are strapped above the row and join two Metal2 buses.
 | tail_main, tail_aux | Metal2 tracks, left end |
 | vdd | Metal1 of the ntap ring, left side |
 
-The sign-off of the drawn core is `signoff run signoff/ds_pairs.toml`. Its run took 16 s
-(25 s of CPU time on two cores), planted fault included.
+The sign-off of the drawn core is `signoff run signoff/ds_pairs.toml`. Its run of 2026-12-23 on
+this commit ended with SIGNOFF PASS and took about 22 s on two cores, planted fault included.
 
 | Item | Result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 4 devices and 7 ports match |
-| Wiring capacitance, all nets | 584 fF |
-| Wiring capacitance on out_p, out_n | 127 fF, 126 fF |
-| Differential gm, 2.7 mA main tail, auxiliary tail off (at least 6.7 mS) | 11.57 mS tt, 7.99 mS worst (ss_hot) |
-| Area | 3918 um^2 |
+| Wiring capacitance, all nets (`ds_pairs.wiring_fF`) | 593 fF |
+| Wiring capacitance on out_p, out_n, summed from the extracted netlist | 139 fF, 138 fF |
+| Differential gm, 2.7 mA main tail, auxiliary tail off (at least 6.7 mS) | 11.52 mS tt, 8.16 mS worst (ss_hot) |
+| Area | 3833 um^2 |
 | Auxiliary drain on the wrong output (planted fault) | refused by LVS |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits | one SPICE subcircuit per cell; `joids_i` and `transconductor` wire leaves, and `transconductor` holds the wire estimates of `ds_pairs` |
+| circuits | one SPICE subcircuit per cell; `joids_i` and `transconductor` only wire leaves |
 | benches | ngspice decks, and `joids_i_probed.inc`, the channel with zero-volt probes |
 | measurement | raw-file reader, coherent FFT, two-tone fit and code search, bench scripts |
 | layout | KLayout scripts that draw `ds_pairs` and its picture |
 | tests | pytest tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | signoff | sign-off configurations of the channel and of `ds_pairs`, the locked limits and the pending list |
-| doc | design review and design failures |
+| doc | design review, design failures, crossing corners and the layout picture |
