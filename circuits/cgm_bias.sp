@@ -15,7 +15,7 @@ XMN2 nbias nbias vss vss sg13_lv_nmos w=8u l=2u ng=2                   ; bias di
 
 * Tail reference diode
 XMN3 pbias nbias vss vss sg13_lv_nmos w=8u l=2u ng=2                   ; copies the core current 1:1
-XMP3 pbias pbias vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4                ; tail type at the tail density, 2 uA/um, main tail is 37.5x
+XMP3 pbias pbias vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4                ; tail type at the tail density, 2 uA/um, main tail is 56x
 
 * Replica branch for the CMFB reference
 XMP4 vref pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1                  ; tail type, about 12 uA at tt
