@@ -8,7 +8,7 @@ the plan. N1 to N5 were measured on the first cut, V1 to V4 come from the review
 that followed it, and W1 and W2 from the review of the auxiliary current law before it was built.
 
 A result names the run that made it. "Sign-off run" is ``signoff run signoff/joids.toml`` of
-2026-12-23 on the commit that carries this table, at the four corners of the sign-off
+2026-12-23 on the design as committed here, at the four corners of the sign-off
 configuration, with ``ds_pairs`` extracted from its layout and every other cell from its
 schematic. "Crossing run" is ``make crossings`` on the same design, whose figures are in
 ``doc/crossings.rst``.

@@ -26,7 +26,7 @@ so the design is not signed off.
 ## Results
 
 Every figure in this section comes from the sign-off run `signoff run signoff/joids.toml` of
-2026-12-23 on the commit that carries this README, at the four corners of the configuration (tt:
+2026-12-23 on the design as committed here, at the four corners of the configuration (tt:
 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). Its last line
 was SIGNOFF OPEN, with the model row as its only open item. The source of a figure is "extracted
 core" where `ds_pairs` comes from its layout and the rest from schematics.
@@ -178,7 +178,7 @@ neighbours. The gates are strapped above the row and join two Metal2 buses.
 | vdd | Metal1 of the ntap ring, left side |
 
 The sign-off of the drawn core is `signoff run signoff/ds_pairs.toml`. Its run of 2026-12-23 on
-this commit ended with SIGNOFF PASS and took about 22 s on two cores, planted fault included.
+this design ended with SIGNOFF PASS and took about 22 s on two cores, planted fault included.
 
 | Item | Result |
 |---|---|
