@@ -4,7 +4,7 @@
 * Beta-multiplier core
 XMP1 gate_p gate_p vdd vdd sg13_lv_pmos w=7u l=0.65u ng=1               ; K = 4 against MP2
 XMP2 nbias gate_p source_deg vdd sg13_lv_pmos w=28u l=0.65u ng=4        ; replica of the main pair, its L and 1.7 uA/um density
-XRdeg vdd source_deg vss rppd w=2u l=23.2u                             ; about 3.1 kOhm, sets gm(MP2) and 47.5 uA at tt
+XRdeg vdd source_deg vss rppd w=2u l=23.2u                             ; about 3.1 kOhm, sets gm(MP2) and 47 uA at tt
 XRhold vdd gate_p vss rppd w=0.5u l=60u b=9                            ; about 300 kOhm, see note below
 XMN1 gate_p nbias vss vss sg13_lv_nmos w=8u l=2u ng=2                  ; long-channel mirror, low offset
 XMN2 nbias nbias vss vss sg13_lv_nmos w=8u l=2u ng=2                   ; bias diode watched by the start-up

@@ -18,8 +18,8 @@ XMPtail tail tail_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1   ; 1:1, about 23 uA 
 * Error pair
 XMPsense mirror sense tail vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; bulk at vdd raises the sources for drain headroom
 XMPref sink_gate ref_div tail vdd sg13_lv_pmos w=8u l=0.5u ng=2     ; drives the sinks, so sense up pulls them up
-XMNload mirror mirror vss vss sg13_lv_nmos w=6u l=2u ng=1         ; sink L and current density
-XMNout sink_gate mirror vss vss sg13_lv_nmos w=6u l=2u ng=1       ; sink L and current density
+XMNload mirror mirror vss vss sg13_lv_nmos w=6u l=2u ng=1         ; sink L, 1.9 against the sinks' 2.9 uA/um at tt, a few mV of CM offset
+XMNout sink_gate mirror vss vss sg13_lv_nmos w=6u l=2u ng=1       ; matched to XMNload
 
 * Output sinks
 XMsink_p sink_p sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=32     ; 8x the first cut's area against flicker, low Vdsat keeps them linear at 47% share

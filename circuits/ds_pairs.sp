@@ -6,6 +6,6 @@ XMP out_n in_p tail_main vdd sg13_lv_pmos w=780u l=0.65u ng=78  ; 507 um^2 again
 XMN out_p in_n tail_main vdd sg13_lv_pmos w=780u l=0.65u ng=78  ; matched to XMP
 
 * auxiliary pair, cross-coupled so that its signal current subtracts
-XAP out_p in_p tail_aux vdd sg13_lv_pmos w=300u l=0.13u ng=30  ; short and wide to stay near weak inversion up to 100 uA
+XAP out_p in_p tail_aux vdd sg13_lv_pmos w=300u l=0.13u ng=30  ; short and wide to stay near weak inversion up to code 7 (118 uA at tt)
 XAN out_n in_n tail_aux vdd sg13_lv_pmos w=300u l=0.13u ng=30  ; matched to XAP
 .ends ds_pairs

@@ -93,7 +93,9 @@ With loads of 0.42 kOhm the sinks carried 23% of the branch current at tt, but o
 side) at ss_cold, where the loop gain fell to 15 dB and the output sat 7 mV under vref. The replica
 reference does not hold the sink share constant over temperature, because the vref clamp and the
 reference divider take part of the replica current. The loads are 0.47 kOhm, which keeps the share
-near a third at tt and 0.14 at ss_cold, and the sinks' noise falls with their area instead.
+near a third at tt and 0.14 at ss_cold, and the sinks' noise falls with their area instead. These
+figures come from ``signoff sim signoff/joids.toml oppoint`` at tt and ss_cold on the two load
+values.
 
 Auxiliary pair ran out of range after the main pair grew
 --------------------------------------------------------
@@ -111,7 +113,8 @@ After the bias core became a replica of the main pair, the ``aux_dc`` sweep at f
 few mismatch samples failed gmin and source stepping at every point and took minutes. Its
 tolerances (reltol 1e-6, abstol 1e-14, vntol 1e-9) were tighter than the PSP model converges to.
 At reltol 1e-5, abstol 1e-12 and vntol 1e-7 every corner runs in about two seconds, and the fitted
-a3 at tt agrees with the tight run to four digits at every code.
+a3 at tt agrees with the tight run to four digits at every code (``signoff sim`` of ``aux_dc`` at
+the four corners and the crossings, with both tolerance sets at tt).
 
 Wire estimates refused by LVS
 -----------------------------
@@ -121,7 +124,8 @@ simulates the extracted core, whose own wiring replaces them, so they were remov
 Extracted core slowed the transients
 ------------------------------------
 Magic extracts each of the 212 fingers of ``ds_pairs`` as a device, so a channel transient at tt
-takes about five minutes where the schematic took one. The two-tone search now runs its codes in
+takes about five minutes where the schematic took one (``signoff sim signoff/joids.toml channel
+--corner tt``, timed on both). The two-tone search now runs its codes in
 two single-threaded decks at once, which halves its time at each corner.
 
 Deep cancellation refused by the slope check
@@ -130,9 +134,9 @@ Next to the a3 zero the fifth-order term sets the third-order product, so the IM
 and 8 mV left 3 +- 0.3 dB/dB and the code was refused, even though its fitted OIP3 was the
 highest. In the sign-off run after the vref clamp and sink change, code 1 at ff_cold cancelled a3
 to 10% with a slope of 2.36, and the next valid code left 40%, so the OIP3 gain fell to 2.9 dB.
-The tones are now 2 and 4 mV, which cuts the fifth-order share of the product four times. Every
-code at the four corners then has a slope within the rule, and the fitted a3 of each code moved
-by under 1%. The slope rule itself is unchanged.
+The tones are now 2 and 4 mV, which cuts the fifth-order share of the product four times. In
+``signoff sim signoff/joids.toml twotone`` at the four corners every code then has a slope within
+the rule, and the fitted a3 of each code moved by under 1%. The slope rule itself is unchanged.
 
 DC prediction reads high beside the a3 zero
 -------------------------------------------
