@@ -3,14 +3,15 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KLAYOUT ?= klayout
+OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 CONFIG := signoff/joids.toml
 CORNER ?= tt
 
-.PHONY: all deps layout snapshot check test signoff pending channel sim crossings clean
+.PHONY: all deps layout model snapshot check test signoff pending channel sim crossings clean
 
-all: layout
+all: layout model
 	$(PYTHON) -m compileall -q measurement tests
 
 # install the packages that the scripts and tests import
@@ -23,6 +24,13 @@ layout: build/gds/ds_pairs.gds
 build/gds/ds_pairs.gds: layout/ds_pairs.py
 	$(KLAYOUT_RUN) layout/ds_pairs.py
 
+# compile the behavioural model
+model: build/model/joids_i.osdi
+
+build/model/joids_i.osdi: model/joids_i.va
+	mkdir -p build/model
+	$(OPENVAF) model/joids_i.va -o $@
+
 snapshot: doc/ds_pairs_layout.png
 
 doc/ds_pairs_layout.png: layout/snapshot.py build/gds/ds_pairs.gds
@@ -33,7 +41,7 @@ check: deps all test pending signoff
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: deps layout
+signoff: deps layout model
 	$(SIGNOFF) run signoff/ds_pairs.toml
 	$(SIGNOFF) run $(CONFIG)
 
@@ -41,13 +49,13 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-channel: deps layout
+channel: deps layout model
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
-sim: deps layout
+sim: deps layout model
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-crossings: deps layout
+crossings: deps layout model
 	$(SIGNOFF) sim benches/crossings.toml oppoint startup cmfb_loop bandwidth twotone channel noise aux_dc \
 		--corner ff_hot_low,ss_bcs,ff_wcs -j 8
 
