@@ -27,20 +27,30 @@ CLN out_n 0 0.5p
 .control
 set filetype=binary
 op
-ac lin 1 1meg 1meg
+ac dec 10 100k 100meg
 let gain_bb = mag((v(out_p)-v(out_n))/(v(xdut.bb_p)-v(xdut.bb_n)))
 let gain_rf = mag((v(out_p)-v(out_n))/(v(rf_p)-v(rf_n)))
-echo "gain_bb = $&gain_bb"
-echo "gain_rf = $&gain_rf"
+
+* pick the 1 MHz point of the grid, which measurement.noise also checks
+let at_1meg = abs(frequency - 1e6) lt 1
+let gain_bb_1meg = vecmax(gain_bb*at_1meg)
+let gain_rf_1meg = vecmax(gain_rf*at_1meg)
+echo "gain_bb = $&gain_bb_1meg"
+echo "gain_rf = $&gain_rf_1meg"
 
 * keep every device's share, with the gain that refers them to the input
-noise v(out_p,out_n) vrp dec 1 1meg 1meg 1
+noise v(out_p,out_n) vrp dec 10 100k 100meg 1
 setplot noise1
 let gain_bb = ac1.gain_bb
-let out_nv = 1e9*onoise_spectrum
-let vn_nv = out_nv/gain_bb
+let at_1meg = ac1.at_1meg
+let vn_spectrum = onoise_spectrum/gain_bb
+let out_nv = 1e9*vecmax(onoise_spectrum*at_1meg)
+let vn_nv = 1e9*vecmax(vn_spectrum*at_1meg)
 echo "out_nv = $&out_nv"
 echo "vn_nv = $&vn_nv"
+
+* drop the scalars, which write would pad to the sweep
+unlet out_nv vn_nv
 write noise.raw
 .endc
 .end
