@@ -7,8 +7,10 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
 CONFIG := signoff/joids.toml
 CORNER ?= tt
+RUN ?= build/signoff/joids
+NOISE_RUN ?= $(RUN)
 
-.PHONY: all deps layout snapshot check test signoff pending channel sim crossings clean
+.PHONY: all deps layout snapshot datasheet check test signoff pending channel sim crossings clean
 
 all: layout
 	$(PYTHON) -m compileall -q measurement tests
@@ -27,6 +29,10 @@ snapshot: doc/ds_pairs_layout.png
 
 doc/ds_pairs_layout.png: layout/snapshot.py build/gds/ds_pairs.gds
 	$(KLAYOUT_RUN) layout/snapshot.py
+
+# draw the datasheet plots and table from a finished sign-off run
+datasheet: deps
+	$(PYTHON) -m measurement.datasheet $(RUN) --noise $(NOISE_RUN)
 
 check: deps all test pending signoff
 
