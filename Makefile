@@ -11,7 +11,7 @@ CORNER ?= tt
 RUN ?= build/signoff/joids
 NOISE_RUN ?= $(RUN)
 
-.PHONY: all deps layout model snapshot datasheet check test signoff pending channel sim crossings clean
+.PHONY: all deps layout model snapshot datasheet check test signoff release pending channel sim crossings clean
 
 all: layout model
 	$(PYTHON) -m compileall -q measurement tests
@@ -50,6 +50,11 @@ test: deps
 signoff: deps layout model
 	$(SIGNOFF) run signoff/ds_pairs.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# the release bars, with nothing left open
+release: deps layout model
+	$(SIGNOFF) run signoff/ds_pairs.toml --release
+	$(SIGNOFF) run $(CONFIG) --release
 
 pending:
 	@echo "== signoff/pending"

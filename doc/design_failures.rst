@@ -149,7 +149,15 @@ sources, so it leaves out what the 10 MHz tones see through the mixer's source i
 pair's nonlinear gate capacitance. Beside the zero that small offset sets the result. The binding
 row is the two-tone one, and it holds with 9 dB or more at the four corners and 5.1 dB or more at
 the crossings. The predicted rows screen the corners, crossings and mismatch samples. The mismatch
-samples were not run through ``twotone``. The case is listed in ``signoff/pending``.
+samples were not run through ``twotone``.
+
+The same offset would carry into the model's in-band IIP3, which is taken at the best code. The
+model bench therefore takes that code's a3 from a two-tone run of the transconductor behind the
+50 ohm source and a resistor equal to the fitted switch resistance, with the quad attached and off.
+Run by hand on the sign-off run's netlists, this stand-in gave -1.727 at tt and 4.762 at ss_cold
+against -1.731 and 4.726 from ``twotone``, where the DC sweep gives -2.217 and 1.68. The DC sweep
+keeps the other codes' a3 and every a1, and the predicted rows keep screening corners and samples
+with the gap stated beside them.
 
 OIP3 improvement short at fast, hot and low supply
 --------------------------------------------------
@@ -168,3 +176,36 @@ to -107. Three attempts are recorded:
 #. The vref clamp doubled to 6/0.5 um, which holds the output at 0.37 V there, sinks of 160/2 um
    and a DAC unit of 6.5 um: the main pair's a3 falls to about -72 and the DC sweep predicts
    5.2 dB at code 7. The two-tone result of this design is in ``doc/crossings.rst``.
+
+Auxiliary headroom at fast, hot and low supply
+----------------------------------------------
+At ff, 85 C and 1.08 V the auxiliary pair's Vsd at code 4 is 9 mV short of 4kT/q plus 50 mV of
+swing. The auxiliary tail node follows the low threshold down while the output common mode is
+held by the vref clamp, so the only handle is the output common mode, and that also sets the main
+pair's a3 and the sinks' share there. Each design so far gave this pair of figures at that corner
+(``make crossings``, or the operating point and DC sweep named):
+
+#. First cut: headroom +20 mV, OIP3 gain 1.8 dB from ``twotone``.
+#. Auxiliary pair 300/0.13 um before the clamp change: headroom -48 mV, OIP3 gain 2.0 dB predicted.
+#. Clamp 6/0.5 um, the committed design: headroom -9 mV, OIP3 gain 5.1 dB from ``twotone``,
+   5.2 dB predicted, lowest of 30 predicted mismatch samples 4.4 dB.
+#. Clamp 10/0.5 um, which lowers the output to 0.35 V there: headroom +13 mV, but OIP3 gain
+   4.1 dB from ``twotone``, 4.4 dB predicted (under the 4.5 dB row) and a lowest mismatch sample
+   of 3.3 dB (under the 4 dB row), with the sinks at 50% of the branch. The clamp went back to
+   6/0.5 um.
+
+A lower common mode buys headroom at the cost of OIP3 gain at this corner, and no setting of the
+clamp met both in these runs. The headroom stays listed as out of reach with its best figure,
+-9 mV. The OIP3 gain, which is the specification's row, holds there.
+
+Model read 0.9 dB high with vcm floating
+----------------------------------------
+The first model drove the RF pins' bias resistors from its vcm pin but did not drive vcm itself.
+In the channel deck vcm only meets the source's centre tap, so it sat near 0 V, the switches saw
+0.25 V more overdrive, and the model read a conversion gain of 14.46 dB against 13.57 dB at tt,
+with the pins at 5.31 mV against 6.40 mV. The model now drives vcm from kvcm times the supply
+through rvcm and cvcm, all three taken from the transconductor block run. The model bench at tt
+then gave 13.59 dB (``signoff sim signoff/joids.toml model --corner tt``). A plain cbb at the
+20 MHz value was also replaced by a fixed part and a Miller branch that falls with the output
+pole, because the baseband node's capacitance drops from 5.43 pF at 20 MHz to 4.3 pF at 2 GHz.
+That change moved the model by 0.06 dB.
