@@ -114,6 +114,8 @@ and operating-point benches use code 4, as in the sign-off run.
 
 The OIP3 gain now holds at every crossing. At ff_hot_low the best code is the top one, and the
 residual a3 there is 20%, so that corner has little range left above it. The auxiliary pair's
-headroom misses its budget at ff_hot_low by 9 mV at code 4. It is listed in ``signoff/pending`` as
-``crossing_ff_hot_low``. The first cut's crossing run gave an OIP3 gain of 1.8 dB at ff_hot_low,
+headroom misses its budget at ff_hot_low by 9 mV at code 4. A fourth design, with a vref clamp
+of 10/0.5 um, met it there (+13 mV) but cut the OIP3 gain to 4.1 dB and the lowest predicted
+mismatch sample to 3.3 dB in its own ``make crossings`` run, so the clamp stayed at 6/0.5 um. The
+headroom is listed in ``signoff/pending`` as ``crossing_ff_hot_low``, out of reach. The first cut's crossing run gave an OIP3 gain of 1.8 dB at ff_hot_low,
 and the three attempts that raised it are in ``doc/design_failures.rst``.

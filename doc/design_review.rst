@@ -5,7 +5,10 @@ The plan of the channel was reviewed before design by readers who had no part in
 keeps each finding that a simulation can show, with the test or run that covers it and its result
 on the current design. R1 to R9 come from the first review and C1 to C3 from a second review of
 the plan. N1 to N5 were measured on the first cut, V1 to V4 come from the review of the revision
-that followed it, and W1 and W2 from the review of the auxiliary current law before it was built.
+that followed it, W1 and W2 from the review of the auxiliary current law before it was built, and
+M1 to M4 from the review of the model's plan. That reviewer built throwaway prototypes of the
+model's mixer and ran mixer-only transients, wide DC sweeps and noise runs at tt and ss_cold, but
+not the full channel with the model in it.
 
 A result names the run that made it. "Sign-off run" is ``signoff run signoff/joids.toml`` of
 2026-12-23 on the design as committed here, at the four corners of the sign-off
@@ -191,8 +194,7 @@ schematic. "Crossing run" is ``make crossings`` on the same design, whose figure
        4 dB) at every corner, ``make crossings``.
      - Sign-off run: predicted 10.9 dB or more, ``twotone`` 9.0 dB or more. Crossing run:
        predicted 5.2 dB or more, ``twotone`` 5.1 dB or more (ff_hot_low). On the schematic the
-       prediction reads up to 4.7 dB high beside the a3 zero (see the design failures), which
-       is listed as pending.
+       prediction reads up to 4.7 dB high beside the a3 zero (see the design failures and M2).
    * - W1
      - At ff, 85 C and 1.08 V the main pair's a3 with the auxiliary pair off was 3.5 times that of
        tt, and code 7 predicted only 2.0 dB of OIP3 gain.
@@ -208,4 +210,55 @@ schematic. "Crossing run" is ``make crossings`` on the same design, whose figure
      - medium
      - The same lower hot common mode.
      - ``oppoint`` in the crossing run.
-     - Crossing run: auxiliary Vsd 0.164 V, 9 mV under the budget at code 4. Listed as pending.
+     - Crossing run: auxiliary Vsd 0.164 V, 9 mV under the budget at code 4. A lower common mode
+       met it and cost OIP3 gain there (design failures), so it is listed as out of reach.
+   * - M1
+     - The planned model two-tone levels (50 to 200 mV of EMF a tone) drive the baseband nodes to
+       277 mV, far outside the +-40 mV that a3 was fitted over. Beside the best code the fifth
+       order takes over above about 12 mV a tone at the baseband (a quasi-static analysis of a
+       +-0.4 V DC sweep gives -0.6 to -5.6 dBm at tt against +9.0 dBm from the cubic), and the
+       slope check cannot see it on a pure cubic.
+     - high
+     - The model's tones are 5, 10 and 14 mV of EMF a tone. The bench fails if both tones
+       together reach past the DC sweep at the baseband, and if the model's floor (the same run
+       with every a3 at zero) is within 20 dB of the product.
+     - ``model`` prints ``tone_bb_peak_mv`` and ``tone_floor_margin_db``;
+       ``test_model_gives_its_polynomial`` runs the compiled model against a known cubic.
+     - Sign-off run: peak 18.5 to 20.3 mV against the +-40 mV sweep, floor 35 dB or more under
+       the product, IM3 slope 2.96 to 2.99. The datasheet states where the fifth order takes over.
+   * - M2
+     - Beside the a3 zero the DC sweep's a3 at the best code is not the one that the channel shows
+       with the mixer's source impedance (4.73 against 1.68 at ss_cold), so the model's IIP3
+       would be mostly fit error.
+     - medium
+     - The best code's a3 comes from two tones of 2 and 4 mV through the transconductor behind
+       50 ohm and a resistor equal to the fitted switch resistance, with the quad attached and
+       off, referred to the baseband by the DC sweep's a1. The other codes keep the DC sweep.
+     - ``model`` prints ``a3_dc_best`` and ``a3_tones_best``.
+     - Sign-off run: a3 -1.79 (tt), -1.47 (ss_hot), 4.92 (ss_cold) and 4.36 (ff_cold) against
+       -2.22, -1.59, 1.68 and 2.90 from the DC sweep. Run by hand on the same netlists, the
+       stand-in gave -1.727 at tt and 4.762 at ss_cold against -1.731 and 4.726 from
+       ``twotone``.
+   * - M3
+     - The first-order LO lag gives the right conversion gain but a slightly wider conduction
+       window, so the model loads its pins too much (0.800 against 0.828 of the EMF at ss_cold in
+       the reviewer's mixer-only runs) and an IIP3 quoted against the EMF reads a little high.
+     - low
+     - None. The error on the row is 0.1 dB or less, and the pins' shortfall is given in the
+       datasheet.
+     - Row ``model_cg`` at the four corners; ``model`` prints both pin amplitudes.
+     - Sign-off run: cg error 0.02 to 0.10 dB, model pins 1.8 to 3.8% under the transistors'.
+   * - M4
+     - Under the planned fault (lo_n in phase with lo_p) every switch conducts with the LO
+       static, so a noise fit referred through the channel's baseband nodes would divide two
+       leftovers of 1e-14 V.
+     - low
+     - The transconductor's input noise is fitted on its own block run (ideal drive at the
+       baseband, no mixer), and the model's noise is referred by its own a1.
+     - Fault ``tests/faults/lo_extra_inverter.patch`` must fail ``model_cg``, which needs every
+       block run and fit to finish.
+     - Sign-off run: under the fault cg_error_db reads 11.9 to 21.2 dB at the four corners, and
+       every block run and fit finished. By hand at tt
+       (``signoff sim signoff/joids.toml model --corner tt`` on a patched copy) the transistor
+       channel fell to -3.39 dB, the model kept 13.61 dB, and cg_error_db read 17.0 dB. The
+       model's noise matches the ``noise`` bench within 0.3% at the four corners.

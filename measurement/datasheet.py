@@ -533,8 +533,12 @@ def build(run, noise_run=None, config=CONFIG, doc=DOC):
     print(f"{label}: {len(values)} values, {len(specs)} rows, corners {', '.join(corners)}", flush=True)
 
     # read everything before writing anything
+    # the model bench compares the model with the transistors, and its other figures are the model's
     def source(spec, wheres):
-        return one_source([run_source(run, spec.bench, where) for where in wheres], spec.name)
+        core = one_source([run_source(run, spec.bench, where) for where in wheres], spec.name)
+        if spec.bench != "model":
+            return core
+        return f"model against {core}" if spec.figure == "model.cg_error_db" else "model"
 
     lines = table_lines(specs, corners, values, source)
     gains = gain_curves(run, corners)

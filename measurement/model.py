@@ -285,6 +285,7 @@ def fit_blocks(folder, started, supply):
     _, current = spectrum.uniform(time, plot["i(vddlo)"], time[-1] - window, window, 4096)
     lo_current = -float(np.mean(current))
     report("lo_buffer_ma", 1e3 * lo_current)
+    parameters["vclk"] = CLOCK_WIDTH
     parameters["tau_lo"] = fit_lo_lag(time[late], (plot["v(clk_p)"] - plot["v(clk_n)"])[late], supply,
                                       0.5 * (rise + fall))
 

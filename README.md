@@ -20,20 +20,22 @@ pairs. The IP has no clocked logic.
 
 The transconductor core `ds_pairs` is drawn, and every bench of the channel simulates its
 extracted netlist (capacitance only). Every other cell is simulated from its schematic, with
-junction areas and estimated wire loads. The Verilog-A model and the datasheet are not built yet,
-so the design is not signed off.
+junction areas and estimated wire loads. A Verilog-A model with the same pins (`model/joids_i.va`)
+stands in for the channel in system simulations. `doc/datasheet.rst` is the page to read before
+you choose the IP.
 
 ## Results
 
 Every figure in this section comes from the sign-off run `signoff run signoff/joids.toml` of
 2026-12-23 on the design as committed here, at the four corners of the configuration (tt:
 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). Its last line
-was SIGNOFF OPEN, with the model row as its only open item. The source of a figure is "extracted
-core" where `ds_pairs` comes from its layout and the rest from schematics.
+was SIGNOFF PASS, and so was that of `signoff/ds_pairs.toml`. The source of a figure is "extracted
+core" where `ds_pairs` comes from its layout and the rest from schematics, and "model" where it
+comes from the Verilog-A model fitted at that corner.
 
 | Row | Limit | tt | Worst (corner) | Status | Source |
 |---|---|---|---|---|---|
-| Conversion gain, pins to baseband, -40 dBm | at least 8 dB | 13.57 dB | 12.39 dB (ss_hot) | met | extracted core |
+| Conversion gain, pins to baseband, -40 dBm | at least 8 dB | 13.57 dB | 12.38 dB (ss_hot) | met | extracted core |
 | Baseband -3 dB bandwidth | at least 150 MHz | 285 MHz | 235 MHz (ss_cold) | met | extracted core |
 | Baseband OIP3 at the best code | at least +3 dBVpeak | +19.9 dBV (code 2) | +15.4 dBV (ss_cold) | met | extracted core |
 | OIP3 gain over the auxiliary pair off | at least 4 dB | 12.4 dB | 9.0 dB (ss_cold) | met | extracted core |
@@ -42,8 +44,8 @@ core" where `ds_pairs` comes from its layout and the rest from schematics.
 | Power with the LO buffers | at most 8 mW | 5.21 mW | 6.56 mW (ff_cold) | met | extracted core |
 | Main tail current after a 1 us and a 100 us ramp | at least 100 uA | 2617 uA | 1553 uA (ss_cold) | met | extracted core |
 | Output offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 1.39 mV (mean 0.05 mV) | | met | extracted core |
-| Model against transistors, conversion gain | at most 0.5 dB | | | not built | |
-| In-band IIP3 from the model (stretch) | at least +1 dBm | | | not built | |
+| Model against transistors, conversion gain | at most 0.5 dB | 0.02 dB | 0.10 dB (ss_cold) | met | model against extracted core |
+| In-band IIP3 at the best code (stretch) | at least +1 dBm | +9.9 dBm | +5.0 dBm (ss_cold) | met | model |
 
 Noise and power are rows at tt alone. Their figures at the other corners come from the same run,
 where the channel bench and a printed-only noise row run at every corner. The gain, bandwidth,
@@ -88,15 +90,32 @@ under the cell.
 | Contributor at tt | Input noise | Share of the power |
 |---|---|---|
 | ds_pairs, both pairs | 2.75 nV/rtHz | 65.2% |
-| source resistor RSP | 0.90 nV/rtHz | 7.0% |
 | source resistor RSN | 0.90 nV/rtHz | 7.0% |
-| mixer switch XM1 | 0.70 nV/rtHz | 4.2% |
+| source resistor RSP | 0.90 nV/rtHz | 7.0% |
 | mixer switch XM2 | 0.70 nV/rtHz | 4.2% |
+| mixer switch XM1 | 0.70 nV/rtHz | 4.2% |
 | all others | 1.20 nV/rtHz | 12.4% |
 | total | 3.41 nV/rtHz | 100% |
 
-Every unmet row, and every part of the IP not built yet, is listed in `signoff/pending` with its
-figure and reason. The design review and its coverage are in `doc/design_review.rst`, each failure
+### Model
+
+The model bench fits the model at each corner from block runs of the extracted channel, then runs
+the model and the transistor channel on the stimulus of the channel bench.
+
+| Corner | cg, transistors | cg, model | Difference | Noise, model (transistors) | Best code | In-band IIP3 |
+|---|---|---|---|---|---|---|
+| tt | 13.57 dB | 13.59 dB | 0.02 dB | 3.40 (3.41) nV/rtHz | 2 | +9.9 dBm |
+| ss_hot | 12.38 dB | 12.30 dB | 0.08 dB | 3.98 (3.99) nV/rtHz | 4 | +9.8 dBm |
+| ss_cold | 12.98 dB | 12.88 dB | 0.10 dB | 3.07 (3.08) nV/rtHz | 2 | +5.0 dBm |
+| ff_cold | 14.74 dB | 14.80 dB | 0.06 dB | 2.83 (2.83) nV/rtHz | 1 | +6.8 dBm |
+
+The IIP3 comes from tones of 5 to 14 mV of EMF, where the fitted cubic holds. The model has no
+fifth-order term, so at larger signals the transistors give more intermodulation than it does.
+How to use the model, and what it leaves out, is in `doc/datasheet.rst`.
+
+The only item in `signoff/pending` is the auxiliary pair's headroom at the crossing corner
+ff_hot_low (9 mV short at code 4), which four recorded designs show to trade against the OIP3 gain
+there. The design review and its coverage are in `doc/design_review.rst`, each failure
 met while designing is in `doc/design_failures.rst`, and the crossing corners are in
 `doc/crossings.rst`.
 
@@ -114,6 +133,16 @@ To simulate the channel at the typical corner:
 To run the tests and the whole sign-off, as CI does:
 
     make check
+
+To compile the model into `build/model/joids_i.osdi`, and to redraw the datasheet's plots and
+table from a finished sign-off run:
+
+    make model
+    make datasheet
+
+To hold both configurations to the release bars, under which nothing may be open:
+
+    make release
 
 To draw `ds_pairs` into `build/gds/ds_pairs.gds`, or to redraw its picture in `doc`:
 
@@ -150,12 +179,14 @@ A static clock with clk_p high and clk_n low parks the mixer with one diagonal o
 | offset | ramp and settle, 30 mismatch samples | 21.6 s |
 | oppoint | ramp and settle, headroom of tails, pairs, sinks and the error amplifier | 4.9 s |
 | aux_dc | DC sweep of the baseband at every code, and 30 mismatch samples | 38.2 s |
+| model | block runs, fit, OpenVAF, model and transistor channel, model two-tone and noise | 298 s |
 
 Run times are wall-clock times of `signoff sim signoff/joids.toml BENCH --corner tt` on 8 cores,
 where the runs of one bench go in parallel, and the three long benches ran side by side. They
 include extracting `ds_pairs`, whose 212 fingers make the transients about five times slower than
-on the schematic. The whole sign-off run took 10 min 55 s on the same machine (79 min of CPU
-time), planted fault included, against the 30-minute aim for CI.
+on the schematic. The model bench's time is from the sign-off run, where it ran beside the other
+benches. `make signoff`, both configurations with their planted faults, took 15 min 50 s on the
+same machine, against the 30-minute aim for CI.
 
 ## Layout
 
@@ -195,9 +226,10 @@ this design ended with SIGNOFF PASS and took about 22 s on two cores, planted fa
 | Folder | Contents |
 |---|---|
 | circuits | one SPICE subcircuit per cell; `joids_i` and `transconductor` only wire leaves |
+| model | the Verilog-A model of `joids_i` |
 | benches | ngspice decks, and `joids_i_probed.inc`, the channel with zero-volt probes |
 | measurement | raw-file reader, coherent FFT, two-tone fit and code search, bench scripts |
 | layout | KLayout scripts that draw `ds_pairs` and its picture |
 | tests | pytest tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | signoff | sign-off configurations of the channel and of `ds_pairs`, the locked limits and the pending list |
-| doc | design review, design failures, crossing corners and the layout picture |
+| doc | datasheet and its plots, design review, design failures, crossing corners and the layout picture |
