@@ -147,9 +147,9 @@ To hold both configurations to the release bars, under which nothing may be open
 `make release` on this design, run on 2026-12-23 in 16 min 41 s, ended both runs with SIGNOFF PASS.
 Its last lines were `SIGNOFF PASS ds_pairs: 6 passed; not applicable: lef, rebuilt, goals` and
 `SIGNOFF PASS joids: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`,
-and its figures equal those of the sign-off run above. The release bars judge only the
-sign-off's own items, so the crossing-corner headroom in `signoff/pending`, which outside CI is
-the project's own, does not hold a release back.
+and its figures equal those of the sign-off run above. The crossing-corner headroom in
+`signoff/pending` is an item of the project's own, outside the sign-off's corners, and the
+release runs passed with it listed.
 
 To draw `ds_pairs` into `build/gds/ds_pairs.gds`, or to redraw its picture in `doc`:
 
