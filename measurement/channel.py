@@ -26,18 +26,23 @@ def lo_phases(time, lo_p, lo_n, supply, start, length, step=0.5e-12):
     return duty, float(levels.min()), float(levels.max())
 
 
+def conversion_gain(plot):
+    """Pin amplitude at RF, output amplitude at IF, and their ratio in dB."""
+    time = plot["time"]
+    pin = spectrum.amplitude(time, plot["v(rf_p)"] - plot["v(rf_n)"], START, LENGTH, RF, samples=2 ** 16)
+    baseband = spectrum.amplitude(time, plot["v(out_p)"] - plot["v(out_n)"], START, LENGTH, IF, samples=2 ** 16)
+    return pin, baseband, 20 * np.log10(baseband / pin)
+
+
 def main():
     plot = rawfile.read_one(run_folder() / "channel.raw")
     time = plot["time"]
-    pins = plot["v(rf_p)"] - plot["v(rf_n)"]
-    output = plot["v(out_p)"] - plot["v(out_n)"]
 
     # measure pin and output bins
-    pin = spectrum.amplitude(time, pins, START, LENGTH, RF, samples=2 ** 16)
-    baseband = spectrum.amplitude(time, output, START, LENGTH, IF, samples=2 ** 16)
+    pin, baseband, gain = conversion_gain(plot)
     report("pin_mv", 1e3 * pin)
     report("out_mv", 1e3 * baseband)
-    report("cg_db", 20 * np.log10(baseband / pin))
+    report("cg_db", gain)
 
     # check the LO phases at the quad
     supply = corner_vdd()

@@ -13,6 +13,7 @@ from scipy.optimize import brentq, curve_fit, least_squares
 
 from . import auxdc, rawfile, spectrum, trim, twotone
 from .bandwidth import corner_frequency
+from .channel import conversion_gain
 from .bench import corner_vdd, fail, guarded, report, run_folder
 from .decks import bench_body, fresh, simulate, write_spiceinit
 
@@ -32,10 +33,8 @@ AUX_DC = Path("benches/aux_dc.sp")
 GM_TONES = Path("benches/model_gm_tones.sp")
 CIRCUITS = ("circuits/transconductor.sp", "circuits/joids_i.sp")
 
-# channel stimulus and its FFT, as in the channel bench
+# channel stimulus, as in the channel bench
 CHANNEL_TRAN = "tran 2p 130n 0 2p"
-RF, IF = 2.02e9, 20e6
-START, LENGTH = 30e-9, 100e-9
 
 # block runs
 SWITCH_STEPS = 100
@@ -250,7 +249,7 @@ def block_decks(root, supply):
         "op", "write gm_op.raw v(out_p) v(out_n) v(vcm) i(vdd)",
         "ac dec 20 100k 10g", "write gm_bb.raw v(out_p) v(out_n) i(vbp)",
         "alterparam drive_bb = 0", "alterparam drive_rf = 1", "reset",
-        "ac lin 1 2g 2g", "write gm_rf.raw i(vrp)",
+        "ac dec 1 1meg 1g", "write gm_rf.raw i(vrp)",
         "alterparam drive_rf = 0", "alterparam drive_out = 1", "reset",
         "ac lin 1 100k 100k", "write gm_out.raw v(out_p) v(out_n)",
         "alterparam drive_out = 0", "alterparam drive_vcm = 1", "reset",
@@ -300,7 +299,11 @@ def fit_blocks(folder, started, supply):
     parameters.update(zip(("cbb", "cmiller", "rmiller"), fit_baseband(frequency, -plot["i(vbp)"] / 0.5)))
     pole = corner_frequency(frequency, gain)
     plot = fresh(folder / "gm_rf.raw", started)
-    parameters["cpin"] = -float(plot["i(vrp)"].imag[0]) / 0.5 / (2 * np.pi * np.real(plot["frequency"][0]))
+    admittance, frequency = -plot["i(vrp)"] / 0.5, np.real(plot["frequency"])
+    if frequency.size != 4:
+        raise ValueError(f"gm_rf.raw holds {frequency.size} points, not the four decades of the pin run")
+    parameters["rpin"] = 1 / float(admittance[0].real)
+    parameters["cpin"] = float(admittance[-1].imag) / (2 * np.pi * frequency[-1])
     plot = fresh(folder / "gm_out.raw", started)
     parameters["rout"] = float(np.abs(plot["v(out_p)"][0] - plot["v(out_n)"][0]))
     plot = fresh(folder / "gm_vcm.raw", started)
@@ -310,7 +313,7 @@ def fit_blocks(folder, started, supply):
     load = 0.5e-12
     parameters["cout"] = 1 / (2 * np.pi * pole * parameters["rout"]) - load
     report("gm_pole_mhz", pole / 1e6)
-    for name in ("cbb", "cpin", "cout", "cvcm"):
+    for name in ("rpin", "cbb", "cpin", "cout", "cvcm"):
         if parameters[name] <= 0:
             raise ValueError(f"{name} came out at {parameters[name]:.4g} F, which is not positive")
 
@@ -408,13 +411,6 @@ def model_decks(root, code):
 
 def tone_name(level):
     return f"model_tone_{level * 1e3:g}mv.raw"
-
-
-def conversion_gain(plot):
-    pins = spectrum.amplitude(plot["time"], plot["v(rf_p)"] - plot["v(rf_n)"], START, LENGTH, RF, samples=2 ** 16)
-    output = spectrum.amplitude(plot["time"], plot["v(out_p)"] - plot["v(out_n)"], START, LENGTH, IF,
-                                samples=2 ** 16)
-    return pins, output, 20 * np.log10(output / pins)
 
 
 def tones(plot, level):
