@@ -147,7 +147,8 @@ To hold both configurations to the release bars, under which nothing may be open
 `make release` on this design, run on 2026-12-23 in 16 min 41 s, ended both runs with SIGNOFF PASS.
 Its last lines were `SIGNOFF PASS ds_pairs: 6 passed; not applicable: lef, rebuilt, goals` and
 `SIGNOFF PASS joids: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`,
-and its figures equal those of the sign-off run above. The crossing-corner headroom in
+and its figures equal those of the sign-off run above. It ran before the model took its pin bias
+resistance from the block run, a change that moved the model's figures only in the fourth digit. The crossing-corner headroom in
 `signoff/pending` is an item of the project's own, outside the sign-off's corners, and the
 release runs passed with it listed.
 
