@@ -5,8 +5,10 @@ SIGNOFF ?= signoff
 KLAYOUT ?= klayout
 OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
-KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/joids.toml
+DRAWN := ds_pairs
+CELL_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 RUN ?= build/signoff/joids
 NOISE_RUN ?= $(RUN)
@@ -20,11 +22,11 @@ all: layout model
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
-# draw the transconductor core
-layout: build/gds/ds_pairs.gds
+# draw every cell that has a layout script
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/ds_pairs.gds: layout/ds_pairs.py
-	$(KLAYOUT_RUN) layout/ds_pairs.py
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
 
 # compile the behavioural model
 model: build/model/joids_i.osdi
@@ -33,10 +35,10 @@ build/model/joids_i.osdi: model/joids_i.va
 	mkdir -p build/model
 	$(OPENVAF) model/joids_i.va -o $@
 
-snapshot: doc/ds_pairs_layout.png
+snapshot: $(DRAWN:%=doc/%_layout.png)
 
-doc/ds_pairs_layout.png: layout/snapshot.py build/gds/ds_pairs.gds
-	$(KLAYOUT_RUN) layout/snapshot.py
+doc/%_layout.png: layout/snapshot.py build/gds/%.gds
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd cell=$* -r layout/snapshot.py
 
 # draw the datasheet plots and table from a finished sign-off run
 datasheet: deps
@@ -48,12 +50,12 @@ test: deps
 	$(PYTHON) -m pytest -v tests
 
 signoff: deps layout model
-	$(SIGNOFF) run signoff/ds_pairs.toml
+	for config in $(CELL_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	$(SIGNOFF) run $(CONFIG)
 
 # the release bars, with nothing left open
 release: deps layout model
-	$(SIGNOFF) run signoff/ds_pairs.toml --release
+	for config in $(CELL_CONFIGS); do $(SIGNOFF) run $$config --release || exit 1; done
 	$(SIGNOFF) run $(CONFIG) --release
 
 pending:
