@@ -29,6 +29,8 @@ CLN out_n 0 0.5p
 .control
 save all @n.xdut.xtails.xtm.nsg13_lv_pmos[vdss] @n.xdut.xtails.xu2a.nsg13_lv_pmos[vdss]
 + @n.xdut.xcm.xmsink_p.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmsink_n.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmpref.nsg13_lv_pmos[vdss]
++ @n.xdut.xcm.xmptail.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmclamp.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids]
++ @n.xdut.xbias.xmspull.nsg13_lv_pmos[ids]
 run
 let last = length(time) - 1
 
@@ -65,6 +67,18 @@ let amp_out_margin = v(xdut.xcm.tail)[last] - sink_gate - @n.xdut.xcm.xmpref.nsg
 echo "sink_gate_v = $&sink_gate"
 echo "amp_out_margin_v = $&amp_out_margin"
 
+* error pair tail
+let cmfb_tail_vds = v(vdd)[last] - v(xdut.xcm.tail)[last]
+let cmfb_tail_margin = cmfb_tail_vds - @n.xdut.xcm.xmptail.nsg13_lv_pmos[vdss][last]
+echo "cmfb_tail_vds_v = $&cmfb_tail_vds"
+echo "cmfb_tail_margin_v = $&cmfb_tail_margin"
+
+* reference clamp and start-up pull-up
+let clamp_share = @n.xdut.xbias.xmclamp.nsg13_lv_pmos[ids][last]/@n.xdut.xbias.xmp4.nsg13_lv_pmos[ids][last]
+let pullup_ua = 1e6*abs(@n.xdut.xbias.xmspull.nsg13_lv_pmos[ids][last])
+echo "clamp_share = $&clamp_share"
+echo "pullup_ua = $&pullup_ua"
+
 * tails
 let tail_main_vds = v(vdd)[last] - v(xdut.tail_main_src)[last]
 let tail_main_margin = tail_main_vds - @n.xdut.xtails.xtm.nsg13_lv_pmos[vdss][last]
@@ -74,6 +88,8 @@ echo "tail_ua = $&tail_ua"
 echo "aux_ua = $&aux_ua"
 echo "tail_main_margin_v = $&tail_main_margin"
 echo "tail_aux_margin_v = $&tail_aux_margin"
+let base_switch_mv = 1000*(v(xdut.xtails.db)[last] - v(xdut.tail_aux_src)[last])
+echo "base_switch_mv = $&base_switch_mv"
 
 * pairs, from node voltages because the drawn core's devices are renumbered
 let main_vsd = v(xdut.tail_main)[last] - v(out_n)[last]

@@ -20,7 +20,7 @@ XMP3 pbias pbias vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4                ; tail ty
 * Replica branch for the CMFB reference
 XMP4 vref pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1                  ; tail type, about 12 uA at tt
 XRrep vref vss vss rppd w=1u l=215u                                    ; about 56 kOhm, sink share near a third at tt
-XMclamp vss vss vref vref sg13_lv_pmos w=6u l=0.5u ng=1                ; follows |Vth| of the pair, holds vref near 0.37 V at ff, 85 C, 1.08 V
+XMclamp vss vss vref vref sg13_lv_pmos w=6u l=0.5u ng=1                ; follows |Vth| of the pair, holds vref near 0.37 V at ff, 85 C, 1.08 V, takes 20 to 25% of XMP4 at tt, ss_hot and ff_cold, under 1% at ss_cold (oppoint)
 
 * Input common-mode divider
 XRtop vdd vcm vss rppd w=1u l=361u                                     ; 0.79 of VDD, about 10 uA
@@ -29,7 +29,7 @@ XCvcm1 vcm vss cap_cmim w=30u l=30u                                    ; decoupl
 XCvcm2 vcm vss cap_cmim w=30u l=30u                                    ; decoupling
 
 * Start-up
-XMSpull sense vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1               ; weak pull-up, under 1 uA
+XMSpull sense vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1               ; weak pull-up, 1.0 to 2.7 uA over the corners (oppoint)
 XMSsense sense nbias vss vss sg13_lv_nmos w=2u l=2u ng=1               ; release sensor, same type and L as MN2
 XMSkick gate_p sense vss vss sg13_lv_nmos w=1u l=0.5u ng=1             ; pulls the PMOS gates down while off
 

@@ -12,8 +12,8 @@ XRref_b ref_div vss vss rppd w=0.5u l=190u                   ; 180 kOhm in all, 
 
 * Error pair tail bias
 XMNbias tail_gate nbias vss vss sg13_lv_nmos w=4u l=2u ng=1  ; half the core current
-XMPdiode tail_gate tail_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1        ; mirror input for XMPtail, long L for matching
-XMPtail tail tail_gate vdd vdd sg13_lv_pmos w=4u l=1u ng=1   ; 1:1, about 23 uA at tt
+XMPdiode tail_gate tail_gate vdd vdd sg13_lv_pmos w=16u l=1u ng=4      ; mirror input for XMPtail, long L for matching
+XMPtail tail tail_gate vdd vdd sg13_lv_pmos w=16u l=1u ng=4   ; 1:1, about 23 uA at tt, wide so that it stays saturated at ss_hot
 
 * Error pair
 XMPsense mirror sense tail vdd sg13_lv_pmos w=8u l=0.5u ng=2        ; bulk at vdd raises the sources for drain headroom
@@ -22,8 +22,8 @@ XMNload mirror mirror vss vss sg13_lv_nmos w=6u l=2u ng=1         ; sink L, 1.9 
 XMNout sink_gate mirror vss vss sg13_lv_nmos w=6u l=2u ng=1       ; matched to XMNload
 
 * Output sinks
-XMsink_p sink_p sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=32     ; 8x the first cut's area against flicker, low Vdsat keeps them linear at 47% share
-XMsink_n sink_n sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=32     ; 8x the first cut's area against flicker, low Vdsat keeps them linear at 47% share
+XMsink_p sink_p sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=32     ; 8x the first cut's area against flicker, 14 to 36% of the branch current over the corners (oppoint)
+XMsink_n sink_n sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=32     ; 8x the first cut's area against flicker, 14 to 36% of the branch current over the corners (oppoint)
 
 * Wire estimates
 Cwire_sense sense vss 10f                                    ; wire estimate

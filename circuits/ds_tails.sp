@@ -23,7 +23,7 @@ XB2N enb aux2 vss vss sg13_lv_nmos w=0.5u l=0.13u             ; as the inverter 
 * base, two units
 XUBA db pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; DAC unit, 0.48% of the main tail at the tail density
 XUBB db pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1         ; same unit, separate for matching
-XSBA tail_aux enb db vdd sg13_lv_pmos w=4u l=0.13u            ; switch, a few mV drop
+XSBA tail_aux enb db vdd sg13_lv_pmos w=4u l=0.13u            ; switch, 18 to 36 mV drop over the corners at code 4 (oppoint)
 XSBB tail_aux enb db vdd sg13_lv_pmos w=4u l=0.13u            ; same switch, one per unit
 
 * bit 0, one unit

@@ -1,5 +1,7 @@
 """Channel conversion gain from the transient record"""
 
+import sys
+
 import numpy as np
 
 from . import rawfile, spectrum
@@ -7,8 +9,11 @@ from .bench import corner_vdd, guarded, report, run_folder
 
 RF = 2.02e9
 IF = 20e6
+LO = 2e9
 START = 30e-9
 LENGTH = 100e-9
+SAMPLES = 2 ** 16
+SOURCE_OHM = 50.0
 
 
 def lo_phases(time, lo_p, lo_n, supply, start, length, step=0.5e-12):
@@ -26,12 +31,51 @@ def lo_phases(time, lo_p, lo_n, supply, start, length, step=0.5e-12):
     return duty, float(levels.min()), float(levels.max())
 
 
+def phasor(plot, signal, frequency):
+    return spectrum.phasors(plot["time"], signal, START, LENGTH, [frequency], samples=SAMPLES)[0]
+
+
 def conversion_gain(plot):
     """Pin amplitude at RF, output amplitude at IF, and their ratio in dB."""
     time = plot["time"]
-    pin = spectrum.amplitude(time, plot["v(rf_p)"] - plot["v(rf_n)"], START, LENGTH, RF, samples=2 ** 16)
-    baseband = spectrum.amplitude(time, plot["v(out_p)"] - plot["v(out_n)"], START, LENGTH, IF, samples=2 ** 16)
+    pin = spectrum.amplitude(time, plot["v(rf_p)"] - plot["v(rf_n)"], START, LENGTH, RF, samples=SAMPLES)
+    baseband = spectrum.amplitude(time, plot["v(out_p)"] - plot["v(out_n)"], START, LENGTH, IF, samples=SAMPLES)
     return pin, baseband, 20 * np.log10(baseband / pin)
+
+
+def output_phasor(plot):
+    """Differential output phasor at IF, cosine reference at the window start."""
+    return phasor(plot, plot["v(out_p)"] - plot["v(out_n)"], IF)
+
+
+def source_emf(plot):
+    """Differential source EMF phasor at RF."""
+    return phasor(plot, plot["v(rf_src_p)"] - plot["v(rf_src_n)"], RF)
+
+
+def input_match(plot):
+    """Differential input impedance of the pins at RF and S11 against the 2 x 50 ohm source."""
+    pins = phasor(plot, plot["v(rf_p)"] - plot["v(rf_n)"], RF)
+    current = (source_emf(plot) - pins) / (2 * SOURCE_OHM)
+    if abs(current) == 0:
+        raise ValueError("no RF current flows into the pins")
+    impedance = pins / current
+    return impedance, (impedance - 2 * SOURCE_OHM) / (impedance + 2 * SOURCE_OHM)
+
+
+def dbm(peak, resistance):
+    return 10 * np.log10(max(abs(peak), 1e-30) ** 2 / (2 * resistance) / 1e-3)
+
+
+def lo_emission(plot):
+    """LO and 2xLO at the pins in dBm, differential into the 2 x 50 ohm source and common mode into one 50 ohm pin."""
+    differential = plot["v(rf_p)"] - plot["v(rf_n)"]
+    common = 0.5 * (plot["v(rf_p)"] + plot["v(rf_n)"])
+    levels = {}
+    for name, frequency in (("lo", LO), ("lo2", 2 * LO)):
+        levels[f"{name}_dm_dbm"] = dbm(phasor(plot, differential, frequency), 2 * SOURCE_OHM)
+        levels[f"{name}_cm_dbm"] = dbm(phasor(plot, common, frequency), SOURCE_OHM)
+    return levels
 
 
 def main():
@@ -52,8 +96,20 @@ def main():
     report("lo_cross_high_vdd", highest / supply)
 
     # average supply power over the window
-    _, current = spectrum.uniform(time, plot["i(vdd)"], START, LENGTH, 2 ** 16)
+    _, current = spectrum.uniform(time, plot["i(vdd)"], START, LENGTH, SAMPLES)
     report("power_mw", -1e3 * supply * np.mean(current))
+
+    # gain from the source, match and LO emission at the pins
+    if "--source" in sys.argv[1:]:
+        emf = abs(source_emf(plot))
+        report("emf_mv", 1e3 * emf)
+        report("cg_emf_db", 20 * np.log10(baseband / emf))
+        impedance, reflection = input_match(plot)
+        report("zin_real_ohm", impedance.real)
+        report("zin_imag_ohm", impedance.imag)
+        report("s11_db", 20 * np.log10(abs(reflection)))
+        for name, level in lo_emission(plot).items():
+            report(name, level)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Behavioural model fitted and checked at one corner"""
 
+import math
 import os
 import shutil
 import subprocess
@@ -9,11 +10,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, curve_fit, least_squares
+from scipy.optimize import curve_fit, least_squares
+from scipy.signal import lfilter
 
 from . import auxdc, rawfile, spectrum, trim, twotone
 from .bandwidth import corner_frequency
-from .channel import conversion_gain
+from .channel import conversion_gain, output_phasor, source_emf
 from .bench import corner_vdd, fail, guarded, report, run_folder
 from .decks import bench_body, fresh, simulate, write_spiceinit
 
@@ -39,11 +41,16 @@ CHANNEL_TRAN = "tran 2p 130n 0 2p"
 # block runs
 SWITCH_STEPS = 100
 SWITCH_DRIVE = 1e-3
+SWITCH_SHIFT = 0.1
 LO_TRAN = "tran 1p 6n 0 1p"
 LO_SETTLE = 2e-9
 FLO = 2e9
 CLOCK_WIDTH = 0.02
+STAGE_WIDTH = 0.02
+CHAIN_STEP = 0.2e-12
+SLEW_WIDTH = 0.01
 BASEBAND_FIT = (1e6, 4e9)
+GAIN_FIT = (1e6, 300e6)
 NOISE_SWEEP = "dec 10 100k 100meg"
 NOISE_FIT = (1e5, 31.6e6)
 NOISE_CHECK = 1e6
@@ -63,37 +70,42 @@ SOURCE_RESISTANCE = 100.0
 
 @dataclass
 class SwitchLaw:
-    """g = beta * width * ln(1 + exp((gate - vcm - vth) / width))"""
+    """g = beta * width * ln(1 + exp((gate - nbody * channel - vt0) / width))"""
     beta: float
-    vth: float
+    vt0: float
+    nbody: float
     width: float
 
-    def conductance(self, gate, vcm):
-        return switch_conductance(gate - vcm, self.beta, self.vth, self.width)
+    def conductance(self, gate, channel):
+        return switch_conductance((gate, channel), self.beta, self.vt0, self.nbody, self.width)
 
 
-def switch_conductance(overdrive, beta, vth, width):
-    return beta * width * np.logaddexp(0.0, (overdrive - vth) / width)
+def switch_conductance(terminals, beta, vt0, nbody, width):
+    gate, channel = terminals
+    return beta * width * np.logaddexp(0.0, (gate - nbody * channel - vt0) / width)
 
 
-def fit_switch(gate, conductance, vcm):
-    """Fit the smooth switch law to a conductance swept against the gate voltage."""
-    gate = np.asarray(gate, dtype=float)
-    conductance = np.asarray(conductance, dtype=float)
-    if gate.size < 10 or gate.size != conductance.size:
+def fit_switch(gate, conductance, channel):
+    """Fit the smooth switch law to conductances swept against the gate at two or more channel voltages."""
+    gate, conductance = np.asarray(gate, dtype=float), np.asarray(conductance, dtype=float)
+    channel = np.broadcast_to(np.asarray(channel, dtype=float), gate.shape)
+    if gate.size < 20 or gate.size != conductance.size:
         raise ValueError("the switch sweep is too short or its vectors differ in length")
+    if np.ptp(channel) < 1e-3:
+        raise ValueError("the switch sweeps share one channel voltage, so the body factor is not defined")
     if conductance.max() <= 0:
         raise ValueError("the switch never conducts in its gate sweep")
-    overdrive = gate - vcm
-    guess_vth = overdrive[np.argmax(conductance > 0.1 * conductance.max())]
-    guess_beta = conductance.max() / max(overdrive[-1] - guess_vth, 0.05)
+    low = channel == channel.min()
+    guess_vt0 = gate[low][np.argmax(conductance[low] > 0.1 * conductance.max())] - channel.min()
+    guess_beta = conductance.max() / max(gate.max() - channel.min() - guess_vt0, 0.05)
     weights = 1.0 / np.maximum(conductance, 0.01 * conductance.max())
-    (beta, vth, width), _ = curve_fit(switch_conductance, overdrive, conductance,
-                                      p0=(guess_beta, guess_vth, 0.04), sigma=weights, maxfev=20000)
-    if beta <= 0 or width <= 0:
-        raise ValueError(f"switch fit gave beta {beta:.4g} and width {width:.4g}, which are not positive")
-    law = SwitchLaw(float(beta), float(vth), float(width))
-    worst = np.max(np.abs(law.conductance(gate, vcm) - conductance)) / conductance.max()
+    (beta, vt0, nbody, width), _ = curve_fit(switch_conductance, (gate, channel), conductance,
+                                             p0=(guess_beta, guess_vt0, 1.2, 0.04), sigma=weights, maxfev=20000)
+    if beta <= 0 or width <= 0 or nbody <= 0:
+        raise ValueError(f"switch fit gave beta {beta:.4g}, body factor {nbody:.4g} and width {width:.4g}, "
+                         "which are not all positive")
+    law = SwitchLaw(float(beta), float(vt0), float(nbody), float(width))
+    worst = np.max(np.abs(law.conductance(gate, channel) - conductance)) / conductance.max()
     if worst > 0.05:
         raise ValueError(f"switch law misses the sweep by {100 * worst:.1f}% of its largest conductance")
     return law
@@ -118,27 +130,83 @@ def edge_times(time, wave, supply):
     return float(np.mean(rises)), float(np.mean(falls))
 
 
-def lag_response(time, clock_difference, supply, tau, step=0.2e-12):
-    """The model's LO node: a first-order lag toward the rail, driven by the clock pins."""
-    grid = np.arange(time[0], time[-1], step)
-    target = supply / (1.0 + np.exp(-np.interp(grid, time, clock_difference) / CLOCK_WIDTH))
+def crossings(time, wave, level):
+    """Times at which a wave crosses a level, and whether each crossing rises."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
+
+
+def buffer_delays(time, clock_difference, lo, supply, settle=0.0):
+    """Mean delays of the rising and falling LO edges at mid-rail from the clock pins' zero crossing of the same sense."""
+    clock_times, clock_up = crossings(time, clock_difference, 0.0)
+    lo_times, lo_up = crossings(time, lo, supply / 2)
+    delays = {True: [], False: []}
+    for moment, up in zip(lo_times, lo_up):
+        earlier = clock_times[(clock_times < moment) & (clock_up == up)]
+        if moment >= settle and earlier.size:
+            delays[bool(up)].append(moment - earlier[-1])
+    if not delays[True] or not delays[False]:
+        raise ValueError(f"{len(delays[True])} rising and {len(delays[False])} falling LO edges follow a clock edge "
+                         "of the same sense, so the buffer is not switching")
+    return float(np.mean(delays[True])), float(np.mean(delays[False]))
+
+
+def buffer_delay(time, clock_difference, lo, supply, settle=0.0):
+    return float(np.mean(buffer_delays(time, clock_difference, lo, supply, settle)))
+
+
+def lag(target, tau, step):
     decay = np.exp(-step / tau)
-    wave = np.empty_like(grid)
-    wave[0] = target[0]
-    for index in range(1, grid.size):
-        wave[index] = target[index] + (wave[index - 1] - target[index]) * decay
-    return grid, wave
+    return lfilter([1 - decay], [1, -decay], target, zi=[decay * target[0]])[0]
 
 
-def fit_lo_lag(time, clock_difference, supply, edge):
-    """Time constant that gives the model's LO node the measured 10-90% edge."""
-    def miss(tau):
-        grid, wave = lag_response(time, clock_difference, supply, tau)
-        return np.mean(edge_times(grid, wave, supply)) - edge
-    low, high = 1e-12, 60e-12
-    if miss(low) > 0 or miss(high) < 0:
-        raise ValueError(f"no LO time constant between 1 and 60 ps gives a {edge * 1e12:.1f} ps edge")
-    return brentq(miss, low, high, xtol=1e-14)
+def slewed_lag(target, tau_rise, tau_fall, step):
+    """A lag whose time constant blends from tau_fall to tau_rise as the target rises above the node."""
+    wave = np.empty_like(target)
+    level = target[0]
+    for index, aim in enumerate(target):
+        tau = tau_fall + (tau_rise - tau_fall) / (1 + math.exp(max(-40.0, min(40.0, -(aim - level) / SLEW_WIDTH))))
+        level = aim + (level - aim) * math.exp(-step / tau)
+        wave[index] = level
+    return wave
+
+
+def logistic(value, centre, width):
+    return 1 / (1 + np.exp(np.clip(-(value - centre) / width, -40, 40)))
+
+
+def chain_response(time, clock_difference, supply, tau_stage, kthreshold, tau_rise, tau_fall, step=CHAIN_STEP):
+    """The model's LO node: three stages of a logistic and a lag, and a last stage with its own threshold
+    and rise and fall, driven by the clock pins."""
+    grid = np.arange(time[0], time[-1], step)
+    stage = lag(supply * logistic(np.interp(grid, time, clock_difference), 0.0, CLOCK_WIDTH), tau_stage, step)
+    for _ in range(2):
+        stage = lag(supply * logistic(stage, supply / 2, STAGE_WIDTH), tau_stage, step)
+    return grid, slewed_lag(supply * logistic(stage, kthreshold * supply, STAGE_WIDTH), tau_rise, tau_fall, step)
+
+
+def fit_lo_chain(time, clock_difference, supply, delays, edges, settle=0.0):
+    """Stage time constant, last-stage threshold and last-stage rise and fall time constants that give the
+    model's LO node the measured rising and falling delays and 10-90% edges."""
+    def misses(values):
+        tau_stage, threshold, tau_rise, tau_fall = np.exp(values[0]), values[1], *np.exp(values[2:])
+        grid, wave = chain_response(time, clock_difference, supply, tau_stage, threshold, tau_rise, tau_fall)
+        late = grid >= settle
+        got = buffer_delays(grid, np.interp(grid, time, clock_difference), wave, supply, settle)
+        got += edge_times(grid[late], wave[late], supply)
+        return 1e12 * (np.array(got) - np.array([*delays, *edges]))
+    start = [np.log(max(np.mean(delays) / 2.5, 2e-12)), 0.5, *np.log(np.maximum(np.array(edges) / 2.2, 2e-12))]
+    low = [np.log(0.5e-12), 0.3, np.log(0.5e-12), np.log(0.5e-12)]
+    high = [np.log(300e-12), 0.7, np.log(200e-12), np.log(200e-12)]
+    result = least_squares(misses, start, bounds=(low, high), x_scale=[0.3, 0.05, 0.3, 0.3], diff_step=1e-3)
+    worst = np.max(np.abs(misses(result.x)))
+    if worst > 0.5:
+        raise ValueError(f"the LO chain misses the buffer's delays {1e12 * np.array(delays)} ps and edges "
+                         f"{1e12 * np.array(edges)} ps by {worst:.2f} ps")
+    return {"tau_stage": float(np.exp(result.x[0])), "kthreshold": float(result.x[1]),
+            "tau_rise": float(np.exp(result.x[2])), "tau_fall": float(np.exp(result.x[3]))}
 
 
 def baseband_admittance(frequency, cbb, cmiller, rmiller):
@@ -167,6 +235,32 @@ def fit_baseband(frequency, admittance):
         raise ValueError(f"the baseband admittance fit misses by {100 * worst:.1f}%")
     cbb, cmiller, rmiller = result.x
     return 1e-12 * cbb, 1e-12 * cmiller, rmiller
+
+
+def two_poles(frequency, tau_output, tau_gm):
+    s = 2j * np.pi * frequency
+    return 1 / ((1 + s * tau_output) * (1 + s * tau_gm))
+
+
+def fit_two_poles(frequency, gain):
+    """Output and inner time constants of a transconductor's gain, fitted in magnitude and phase."""
+    keep = (frequency >= GAIN_FIT[0]) & (frequency <= GAIN_FIT[1])
+    frequency, response = frequency[keep], gain[keep] / gain[keep][0]
+    if frequency.size < 10:
+        raise ValueError(f"only {frequency.size} points of the transconductor's gain lie in the fitted range")
+
+    def misses(logs):
+        error = two_poles(frequency, *np.exp(logs)) - response
+        return np.concatenate([error.real, error.imag])
+
+    corner = frequency[np.argmin(np.abs(np.abs(response) - 1 / np.sqrt(2)))]
+    start = np.log([1 / (2 * np.pi * corner), 0.1 / (2 * np.pi * corner)])
+    result = least_squares(misses, start, bounds=(np.log([1e-13, 1e-14]), np.log([1e-7, 1e-7])))
+    worst = np.max(np.abs(misses(result.x)))
+    if worst > 0.03:
+        raise ValueError(f"two poles miss the transconductor's gain by {100 * worst:.1f}% of its low-frequency value")
+    slow, fast = sorted(np.exp(result.x), reverse=True)
+    return float(slow), float(fast)
 
 
 def white_and_flicker(frequencies, densities):
@@ -242,7 +336,10 @@ def block_decks(root, supply):
     step = supply / SWITCH_STEPS
     switch = transistor_deck("JOIDS model block: switch", SWITCH, root, [
         f"dc vlop 0 {supply:.6g} {step:.6g}",
-        "write switch.raw v(lo_p) i(vsense) v(vcm)"])
+        "write switch.raw v(lo_p) i(vsense) v(bb_p)",
+        f"alterparam shift = {SWITCH_SHIFT:g}", "reset",
+        f"dc vlop 0 {supply:.6g} {step:.6g}",
+        "write switch_shift.raw v(lo_p) i(vsense) v(bb_p)"])
     lo = transistor_deck("JOIDS model block: LO buffer", LO, root, [
         LO_TRAN, "write lo.raw v(clk_p) v(clk_n) v(lo_p) v(lo_n) i(vddlo)"])
     gm = transistor_deck("JOIDS model block: transconductor", GM, root, [
@@ -263,30 +360,58 @@ def block_decks(root, supply):
 
 # fits
 
-def fit_blocks(folder, started, supply):
+def output_load(bench):
+    """Capacitance of the CLP load on out_p in a bench, in farads."""
+    for line in bench.read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].upper() == "CLP" and words[1].lower() == "out_p":
+            return spice_number(words[3])
+    raise ValueError(f"{bench} has no load CLP on out_p")
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    text = text.lower()
+    for suffix in sorted(SCALES, key=len, reverse=True):
+        if text.endswith(suffix):
+            return float(text[:-len(suffix)]) * SCALES[suffix]
+    return float(text)
+
+
+def fit_blocks(folder, root, started, supply):
     parameters = {}
 
-    # switch law against the gate
-    plot = fresh(folder / "switch.raw", started)
-    vcm = float(np.mean(plot["v(vcm)"]))
-    law = fit_switch(plot["v(lo_p)"], np.abs(plot["i(vsense)"]) / SWITCH_DRIVE, vcm)
-    parameters.update(beta=law.beta, vth=law.vth, vwidth=law.width)
+    # switch law against the gate at two channel voltages, the mean of its drain and source
+    sweeps = [fresh(folder / name, started) for name in ("switch.raw", "switch_shift.raw")]
+    gate = np.concatenate([plot["v(lo_p)"] for plot in sweeps])
+    conductance = np.concatenate([np.abs(plot["i(vsense)"]) / SWITCH_DRIVE for plot in sweeps])
+    channel = np.concatenate([plot["v(bb_p)"] + SWITCH_DRIVE / 2 for plot in sweeps])
+    law = fit_switch(gate, conductance, channel)
+    parameters.update(beta=law.beta, vt0=law.vt0, nbody=law.nbody, vwidth=law.width)
+    vcm = float(np.mean(sweeps[0]["v(bb_p)"]))
     report("switch_ron_ohm", 1 / law.conductance(supply, vcm))
 
-    # LO edges at the quad and the buffer's mean current
+    # LO delay and edges at the quad, and the buffer's mean current
     plot = fresh(folder / "lo.raw", started)
     time = plot["time"]
     late = time >= LO_SETTLE
+    clock = plot["v(clk_p)"] - plot["v(clk_n)"]
     rise, fall = edge_times(time[late], plot["v(lo_p)"][late], supply)
+    delays = buffer_delays(time, clock, plot["v(lo_p)"], supply, LO_SETTLE)
     report("lo_rise_ps", 1e12 * rise)
     report("lo_fall_ps", 1e12 * fall)
+    report("lo_block_delay_rise_ps", 1e12 * delays[0])
+    report("lo_block_delay_fall_ps", 1e12 * delays[1])
     window = 2 / FLO
     _, current = spectrum.uniform(time, plot["i(vddlo)"], time[-1] - window, window, 4096)
     lo_current = -float(np.mean(current))
     report("lo_buffer_ma", 1e3 * lo_current)
     parameters["vclk"] = CLOCK_WIDTH
-    parameters["tau_lo"] = fit_lo_lag(time[late], (plot["v(clk_p)"] - plot["v(clk_n)"])[late], supply,
-                                      0.5 * (rise + fall))
+    parameters["vstage"] = STAGE_WIDTH
+    parameters["vslew"] = SLEW_WIDTH
+    parameters.update(fit_lo_chain(time, clock, supply, delays, (rise, fall), LO_SETTLE))
 
     # operating point, input, pin and output of the transconductor
     plot = fresh(folder / "gm_op.raw", started)
@@ -298,6 +423,7 @@ def fit_blocks(folder, started, supply):
     gain = plot["v(out_p)"] - plot["v(out_n)"]
     parameters.update(zip(("cbb", "cmiller", "rmiller"), fit_baseband(frequency, -plot["i(vbp)"] / 0.5)))
     pole = corner_frequency(frequency, gain)
+    tau_output, parameters["tau_gm"] = fit_two_poles(frequency, gain)
     plot = fresh(folder / "gm_rf.raw", started)
     admittance, frequency = -plot["i(vrp)"] / 0.5, np.real(plot["frequency"])
     if frequency.size != 4:
@@ -310,9 +436,10 @@ def fit_blocks(folder, started, supply):
     impedance, frequency = plot["v(vcm)"], np.real(plot["frequency"])
     parameters["rvcm"] = float(np.abs(impedance[0]))
     parameters["cvcm"] = float((1 / impedance[-1]).imag) / (2 * np.pi * frequency[-1])
-    load = 0.5e-12
-    parameters["cout"] = 1 / (2 * np.pi * pole * parameters["rout"]) - load
+    parameters["cout"] = tau_output / parameters["rout"] - output_load(root / GM)
     report("gm_pole_mhz", pole / 1e6)
+    report("gm_output_pole_mhz", 1e-6 / (2 * np.pi * tau_output))
+    report("gm_second_pole_mhz", 1e-6 / (2 * np.pi * parameters["tau_gm"]))
     for name in ("rpin", "cbb", "cpin", "cout", "cvcm"):
         if parameters[name] <= 0:
             raise ValueError(f"{name} came out at {parameters[name]:.4g} F, which is not positive")
@@ -336,14 +463,23 @@ def fit_blocks(folder, started, supply):
     return parameters
 
 
-def write_parameters(folder, parameters, corner):
+def linear_parameters(parameters, supply):
+    """The model with no cubic and with each switch's threshold frozen at vcm, so that it makes no intermodulation."""
+    linear = {name: 0.0 if name.startswith("a3_") else value for name, value in parameters.items()}
+    vcm = parameters["kvcm"] * supply
+    linear["vt0"] = parameters["vt0"] + parameters["nbody"] * vcm
+    linear["nbody"] = 0.0
+    return linear
+
+
+def write_parameters(folder, parameters, corner, supply):
     names = sorted(parameters)
     lines = [f"* JOIDS model parameters at {corner}, fitted from the block runs in this folder"]
-    for card, linear in ((CARD, False), (LINEAR_CARD, True)):
-        if linear:
-            lines.append("* the same without the cubic, for the two-tone floor")
+    for card, values in ((CARD, parameters), (LINEAR_CARD, linear_parameters(parameters, supply))):
+        if card == LINEAR_CARD:
+            lines.append("* the same without the cubic and with switches that ignore their channel, for the two-tone floor")
         lines.append(f".model {card} {MODULE}")
-        lines += [f"+ {name}={0.0 if linear and name.startswith('a3_') else parameters[name]:.9g}" for name in names]
+        lines += [f"+ {name}={values[name]:.9g}" for name in names]
     (folder / PARAMETERS).write_text("\n".join(lines) + "\n")
     for name in names:
         report(f"param_{name}", parameters[name])
@@ -369,23 +505,26 @@ def best_code(parameters):
 
 
 def switch_resistance(parameters, supply):
-    overdrive = supply * (1 - parameters["kvcm"])
-    return 1 / switch_conductance(overdrive, parameters["beta"], parameters["vth"], parameters["vwidth"])
+    law = SwitchLaw(parameters["beta"], parameters["vt0"], parameters["nbody"], parameters["vwidth"])
+    return 1 / law.conductance(supply, parameters["kvcm"] * supply)
 
 
-def tone_block_decks(root, code, resistance):
+def tone_block_decks(root, resistance, codes=range(8)):
+    """One deck a code, each running the transconductor's two tones at every amplitude."""
     decks = []
-    for amplitude in trim.AMPLITUDES:
-        settings = {**code_bits(code), "tone": amplitude, "ron": resistance}
-        control = [f"alterparam {name} = {value:g}" for name, value in settings.items()]
-        control += ["reset", trim.TRAN, f"write {block_tone_name(amplitude)} v(out_p) v(out_n)"]
-        decks.append((f"block_tones_{amplitude * 1e3:g}mv.sp",
+    for code in codes:
+        control = []
+        for amplitude in trim.AMPLITUDES:
+            settings = {**code_bits(code), "tone": amplitude, "ron": resistance}
+            control += [f"alterparam {name} = {value:g}" for name, value in settings.items()]
+            control += ["reset", trim.TRAN, f"write {block_tone_name(code, amplitude)} v(out_p) v(out_n)", "destroy all"]
+        decks.append((f"block_tones_c{code}.sp",
                       transistor_deck("JOIDS model block: transconductor two-tone", GM_TONES, root, control)))
     return decks
 
 
-def block_tone_name(amplitude):
-    return f"block_tones_{amplitude * 1e3:g}mv.raw"
+def block_tone_name(code, amplitude):
+    return f"block_tones_c{code}_{amplitude * 1e3:g}mv.raw"
 
 
 def cubic_from_tones(intercept, linear):
@@ -396,7 +535,8 @@ def cubic_from_tones(intercept, linear):
 
 def model_decks(root, code):
     decks = [("model_channel.sp", model_deck("JOIDS model: channel", CHANNEL, root, [
-        CHANNEL_TRAN, "write model_channel.raw v(rf_p) v(rf_n) v(out_p) v(out_n)"]))]
+        CHANNEL_TRAN, "write model_channel.raw v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(out_p) v(out_n) "
+        "v(clk_p) v(clk_n) ndut#lo_p"]))]
     decks.append(("model_noise.sp", model_deck("JOIDS model: noise", NOISE, root, [
         f"noise v(out_p,out_n) vrp {NOISE_SWEEP}", "setplot previous", "write model_noise.raw onoise_spectrum"])))
     runs = [(level, CARD, tone_name(level)) for level in TONE_LEVELS]
@@ -407,6 +547,25 @@ def model_decks(root, code):
         control += ["reset", TONE_TRAN, f"write {raw} v(out_p) v(out_n)"]
         decks.append((raw.replace(".raw", ".sp"), model_deck("JOIDS model: two tones", TWOTONE, root, control, card)))
     return decks
+
+
+@dataclass
+class PhasorError:
+    transistor_db: float
+    model_db: float
+    phase_deg: float
+    vector: float
+
+
+def compare_phasors(transistor, transistor_emf, model, model_emf):
+    """Output over source EMF of both, the model's phase against the transistors' and the vector error."""
+    if abs(transistor) == 0 or abs(transistor_emf) == 0 or abs(model_emf) == 0:
+        raise ValueError("a phasor of the transistor channel or a source EMF is zero")
+    transistor_gain = transistor / transistor_emf
+    model_gain = model / model_emf
+    phase = np.degrees(np.angle(model_gain / transistor_gain))
+    return PhasorError(float(20 * np.log10(abs(transistor_gain))), float(20 * np.log10(max(abs(model_gain), 1e-30))),
+                       float(phase), float(abs(model_gain - transistor_gain) / abs(transistor_gain)))
 
 
 def tone_name(level):
@@ -445,35 +604,55 @@ def main():
         channel = pool.submit(simulate, folder, "channel.sp",
                               transistor_deck("JOIDS model: transistor channel", CHANNEL, root))
         list(pool.map(lambda deck: simulate(folder, *deck), block_decks(root, supply)))
-        parameters = fit_blocks(folder, started, supply)
+        parameters = fit_blocks(folder, root, started, supply)
 
-        # take the best code's a3 from two tones behind the source and switch resistance
-        code = best_code(parameters)
+        # take every code's a3 from two tones behind the source and switch resistance
         resistance = switch_resistance(parameters, supply)
-        list(pool.map(lambda deck: simulate(folder, *deck), tone_block_decks(root, code, resistance)))
-        runs = [trim.tones(fresh(folder / block_tone_name(amplitude), started), amplitude)
-                for amplitude in trim.AMPLITUDES]
-        intercept = twotone.fit(runs)
-        if not intercept.slope_ok:
-            fail(f"the transconductor's two-tone slope at code {code} is {intercept.slope:.2f} dB/dB, outside 3 +- 0.3")
+        list(pool.map(lambda deck: simulate(folder, *deck), tone_block_decks(root, resistance)))
+        intercepts = {}
+        for code in range(8):
+            runs = [trim.tones(fresh(folder / block_tone_name(code, amplitude), started), amplitude)
+                    for amplitude in trim.AMPLITUDES]
+            intercepts[code] = twotone.fit(runs)
+            report(f"a3_dc_c{code}", parameters[f"a3_{code}"])
+            parameters[f"a3_{code}"] = cubic_from_tones(intercepts[code], parameters[f"a1_{code}"])
+            report(f"a3_tones_c{code}", parameters[f"a3_{code}"])
+        code = best_code(parameters)
         report("best_code", code)
-        report("a3_dc_best", parameters[f"a3_{code}"])
-        parameters[f"a3_{code}"] = cubic_from_tones(intercept, parameters[f"a1_{code}"])
-        report("a3_tones_best", parameters[f"a3_{code}"])
+        if not intercepts[code].slope_ok:
+            fail(f"the transconductor's two-tone slope at code {code} is {intercepts[code].slope:.2f} dB/dB, "
+                 "outside 3 +- 0.3")
 
         # run the model
-        write_parameters(folder, parameters, corner)
+        write_parameters(folder, parameters, corner, supply)
         list(pool.map(lambda deck: simulate(folder, *deck), model_decks(root, code)))
         channel.result()
 
     # conversion gain of both
-    pins, _, transistor_cg = conversion_gain(fresh(folder / "channel.raw", started))
+    transistors = fresh(folder / "channel.raw", started)
+    behaviour = fresh(folder / "model_channel.raw", started)
+    pins, _, transistor_cg = conversion_gain(transistors)
     report("cg_transistor_db", transistor_cg)
     report("pin_transistor_mv", 1e3 * pins)
-    pins, _, model_cg = conversion_gain(fresh(folder / "model_channel.raw", started))
+    pins, _, model_cg = conversion_gain(behaviour)
     report("cg_model_db", model_cg)
     report("pin_model_mv", 1e3 * pins)
     report("cg_error_db", abs(model_cg - transistor_cg))
+
+    # LO delay of both on the channel stimulus
+    for name, plot, node in (("transistor", transistors, "v(xdut.lo_p)"), ("model", behaviour, "v(ndut#lo_p)")):
+        delay = buffer_delay(plot["time"], plot["v(clk_p)"] - plot["v(clk_n)"], plot[node], supply, LO_SETTLE)
+        report(f"lo_delay_{name}_ps", 1e12 * delay)
+
+    # output phasors and gain from the source EMF
+    error = compare_phasors(output_phasor(transistors), source_emf(transistors),
+                            output_phasor(behaviour), source_emf(behaviour))
+    report("cg_emf_transistor_db", error.transistor_db)
+    report("cg_emf_model_db", error.model_db)
+    report("cg_emf_error_db", abs(error.model_db - error.transistor_db))
+    report("phase_error_deg", abs(error.phase_deg))
+    report("phase_error_signed_deg", error.phase_deg)
+    report("vector_error_pct", 100 * error.vector)
 
     # model noise, LO static, referred to the baseband input by the model's own gain at code 4
     plot = fresh(folder / "model_noise.raw", started)

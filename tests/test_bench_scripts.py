@@ -229,6 +229,28 @@ def test_odd_terms_of_known_curve():
     assert a3 == pytest.approx(-30.0, rel=1e-6)
 
 
+def test_second_order_of_known_curve():
+    print("fifth-order fit returns a2 beside a1 and a3")
+    drive = np.linspace(-0.04, 0.04, 17)
+    output = 0.01 + 4.0 * drive + 3.0 * drive ** 2 - 30.0 * drive ** 3 + 500.0 * drive ** 5
+    assert auxdc.terms(drive, output) == pytest.approx((4.0, 3.0, -30.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("a2", [0.4, -0.4])
+def test_iip2_of_known_terms(a2):
+    print(f"IIP2 of a1 4 and a2 {a2}: 10 V at the baseband, 5 pi V of EMF")
+    emf = 10.0 * np.pi / 2
+    assert auxdc.iip2_dbm(4.0, a2) == pytest.approx(10 * np.log10(emf ** 2 / 800 / 1e-3), abs=1e-9)
+    assert auxdc.iip2_dbm(4.0, a2) == pytest.approx(24.89, abs=0.01)
+    assert auxdc.iip2_dbm(4.0, 2 * a2) == pytest.approx(24.89 - 6.02, abs=0.01)
+
+
+def test_iip2_without_second_order_fails():
+    print("a symmetric transfer has no IIP2")
+    with pytest.raises(ValueError, match="exactly zero"):
+        auxdc.iip2_dbm(4.0, 0.0)
+
+
 @pytest.mark.parametrize("order", ["rising", "falling"])
 def test_dc_best_gain_either_order(order):
     print(f"predicted OIP3 {order} over codes 1 to 7")
@@ -267,7 +289,7 @@ def write_sweep(path, cubics, drop=None):
     drive = np.linspace(-0.04, 0.04, 17)
     blobs = []
     for code, a3 in enumerate(cubics):
-        output = 4.0 * drive + a3 * drive ** 3
+        output = 4.0 * drive + 0.1 * (code + 1) * drive ** 2 + a3 * drive ** 3
         columns = {"v(v-sweep)": drive, "v(out_p)": 0.43 + output / 2, "v(out_n)": 0.43 - output / 2,
                    "i(vtaila)": np.full(drive.size, 20e-6 * code), "i(vtailm)": np.full(drive.size, 1.7e-3)}
         columns.pop(drop, None)
@@ -285,6 +307,8 @@ def test_dc_sweep_prints_best_gain(tmp_path, monkeypatch, capsys):
     assert float(figures["best_code_dc"]) == 5
     assert float(figures["oip3_gain_dc_db"]) == pytest.approx(20.0, abs=1e-3)
     assert float(figures["code_opt"]) == pytest.approx(5 + 0.2 / 1.2, abs=1e-3)
+    assert float(figures["iip2_dbm"]) == pytest.approx(auxdc.iip2_dbm(4.0, 0.6), abs=1e-3)
+    assert float(figures["iip2_off_dbm"]) == pytest.approx(auxdc.iip2_dbm(4.0, 0.1), abs=1e-3)
 
 
 @pytest.mark.parametrize("damage", ["seven codes", "no aux current", "no file"])

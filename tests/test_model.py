@@ -16,21 +16,41 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # switch law
 
-@pytest.mark.parametrize("vth", [0.45, 0.6])
-def test_switch_fit_recovers_known_law(vth):
-    print(f"switch law with a threshold of {vth} V")
-    gate = np.linspace(0, 1.2, 101)
-    conductance = model.switch_conductance(gate - 0.25, 0.09, vth, 0.05)
-    law = model.fit_switch(gate, conductance, 0.25)
-    assert law.vth == pytest.approx(vth, abs=1e-3)
+def switch_sweeps(vt0, nbody, levels=(0.25, 0.35)):
+    gate = np.tile(np.linspace(0, 1.2, 101), len(levels))
+    channel = np.repeat(levels, 101)
+    return gate, channel, model.switch_conductance((gate, channel), 0.09, vt0, nbody, 0.05)
+
+
+@pytest.mark.parametrize("vt0, nbody", [(0.4, 1.15), (0.5, 1.3)])
+def test_switch_fit_recovers_known_law(vt0, nbody):
+    print(f"switch law with vt0 {vt0} V and body factor {nbody}")
+    gate, channel, conductance = switch_sweeps(vt0, nbody)
+    law = model.fit_switch(gate, conductance, channel)
+    assert law.vt0 == pytest.approx(vt0, abs=1e-3)
+    assert law.nbody == pytest.approx(nbody, abs=1e-3)
     assert law.beta == pytest.approx(0.09, rel=1e-3)
-    assert 1 / law.conductance(1.2, 0.25) == pytest.approx(1 / conductance[-1], rel=1e-3)
+    assert 1 / law.conductance(1.2, 0.25) == pytest.approx(1 / conductance[100], rel=1e-3)
+
+
+def test_switch_conductance_falls_as_its_channel_rises():
+    print("a switch conducts less with its channel further above ground")
+    law = model.SwitchLaw(0.09, 0.4, 1.2, 0.05)
+    assert law.conductance(1.2, 0.3) < law.conductance(1.2, 0.2)
+
+
+def test_switch_fit_on_one_channel_voltage_fails():
+    print("sweeps at one channel voltage can't give a body factor")
+    gate, channel, conductance = switch_sweeps(0.4, 1.2, levels=(0.25, 0.25))
+    with pytest.raises(ValueError, match="body factor"):
+        model.fit_switch(gate, conductance, channel)
 
 
 def test_switch_that_never_conducts_fails():
     print("a switch sweep with no conduction fails")
+    gate, channel, _ = switch_sweeps(0.4, 1.2)
     with pytest.raises(ValueError, match="never conducts"):
-        model.fit_switch(np.linspace(0, 1.2, 101), np.zeros(101), 0.25)
+        model.fit_switch(gate, np.zeros(gate.size), channel)
 
 
 # LO edges and lag
@@ -59,14 +79,73 @@ def test_flat_lo_fails():
         model.edge_times(time, np.full(time.size, 1.2), 1.2)
 
 
-def test_lag_fit_gives_the_asked_edge():
-    print("the fitted LO time constant gives the measured edge")
-    time = np.arange(0, 3e-9, 0.5e-12)
-    clock = trapezoid(time, 0.5e-9, 30e-12, 1.2)
-    tau = model.fit_lo_lag(time, 2 * clock - 1.2, 1.2, 45e-12)
-    grid, wave = model.lag_response(time, 2 * clock - 1.2, 1.2, tau)
-    assert np.mean(model.edge_times(grid, wave, 1.2)) == pytest.approx(45e-12, rel=0.01)
-    assert 10e-12 < tau < 25e-12
+@pytest.mark.parametrize("delay", [120e-12, 280e-12])
+def test_buffer_delay_of_a_shifted_wave(delay):
+    print(f"a trapezoid {delay * 1e12:.0f} ps behind the clock, mid-rail 5 ps later on its slower ramp")
+    time = np.arange(0, 3e-9, 0.2e-12)
+    clock = 2 * trapezoid(time, 0.5e-9, 30e-12, 1.2) - 1.2
+    lo = trapezoid(time - delay, 0.5e-9, 40e-12, 1.2)
+    assert model.buffer_delay(time, clock, lo, 1.2, 1e-9) == pytest.approx(delay + 5e-12, abs=0.2e-12)
+
+
+def test_inverted_wave_is_not_a_short_delay():
+    print("an LO of the wrong sense is paired with clock edges of its own sense")
+    time = np.arange(0, 3e-9, 0.2e-12)
+    clock = 2 * trapezoid(time, 0.5e-9, 30e-12, 1.2) - 1.2
+    lo = 1.2 - trapezoid(time - 50e-12, 0.5e-9, 40e-12, 1.2)
+    assert model.buffer_delay(time, clock, lo, 1.2, 1e-9) == pytest.approx(305e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("delays, edges", [((130e-12, 125e-12), (40e-12, 32e-12)),
+                                            ((285e-12, 279e-12), (68e-12, 57e-12))])
+def test_chain_fit_gives_the_asked_delays_and_edges(delays, edges):
+    print(f"LO chain fitted to delays of {delays} s and edges of {edges} s")
+    time = np.arange(0, 4e-9, 0.5e-12)
+    clock = 2 * trapezoid(time, 0.5e-9, 30e-12, 1.2) - 1.2
+    chain = model.fit_lo_chain(time, clock, 1.2, delays, edges, 1e-9)
+    grid, wave = model.chain_response(time, clock, 1.2, **chain)
+    late = grid >= 1e-9
+    got = model.buffer_delays(grid, np.interp(grid, time, clock), wave, 1.2, 1e-9)
+    assert got == pytest.approx(delays, abs=0.6e-12)
+    assert model.edge_times(grid[late], wave[late], 1.2) == pytest.approx(edges, abs=0.6e-12)
+    assert chain["tau_rise"] > chain["tau_fall"]
+
+
+# phasors
+
+@pytest.mark.parametrize("phase", [10.0, -170.0])
+def test_phasor_comparison_with_known_answers(phase):
+    print(f"model phasor 1.1 times the transistors' at {phase} degrees, behind an EMF twice as large")
+    transistor, emf = 0.03 * np.exp(1j * 0.4), 8.9e-3 * np.exp(-1j * 0.2)
+    rotated = np.exp(1j * np.radians(phase))
+    error = model.compare_phasors(transistor, emf, 2 * 1.1 * transistor * rotated, 2 * emf)
+    assert error.phase_deg == pytest.approx(phase, abs=1e-9)
+    assert error.model_db - error.transistor_db == pytest.approx(20 * np.log10(1.1), abs=1e-9)
+    assert error.transistor_db == pytest.approx(20 * np.log10(0.03 / 8.9e-3), abs=1e-9)
+    assert error.vector == pytest.approx(abs(1.1 * rotated - 1), rel=1e-9)
+
+
+def test_phase_wraps_and_keeps_its_sign():
+    print("a model 190 degrees ahead reads 170 degrees behind")
+    error = model.compare_phasors(1.0, 1.0, np.exp(1j * np.radians(190)), 1.0)
+    assert error.phase_deg == pytest.approx(-170.0, abs=1e-9)
+
+
+def test_zero_transistor_phasor_fails():
+    print("a dead transistor channel gives no phase")
+    with pytest.raises(ValueError, match="zero"):
+        model.compare_phasors(0.0, 1.0, 1.0, 1.0)
+
+
+def test_output_load_is_read_from_the_bench(tmp_path):
+    print("the output load comes from the block bench")
+    assert model.output_load(ROOT / model.GM) == pytest.approx(0.5e-12)
+    bench = tmp_path / "bench.sp"
+    bench.write_text("title\nCLP out_p 0 750f\n")
+    assert model.output_load(bench) == pytest.approx(0.75e-12)
+    bench.write_text("title\nCLN out_n 0 0.5p\n")
+    with pytest.raises(ValueError, match="no load"):
+        model.output_load(bench)
 
 
 # baseband node and noise
@@ -142,19 +221,19 @@ def test_model_bench_uses_the_channel_stimulus():
 def test_missing_block_run_fails(tmp_path):
     print("a block run that left no raw file fails the fit")
     with pytest.raises(SystemExit):
-        model.fit_blocks(tmp_path, time.time() - 60, 1.2)
+        model.fit_blocks(tmp_path, ROOT, time.time() - 60, 1.2)
 
 
 def test_garbled_block_run_fails(tmp_path):
     print("a truncated switch run fails the fit")
     gate = np.linspace(0, 1.2, 101)
     path = tmp_path / "switch.raw"
-    write_raw(path, ["v(lo_p)", "i(vsense)", "v(vcm)"],
-              [gate, 1e-3 * model.switch_conductance(gate - 0.25, 0.09, 0.5, 0.05), np.full(101, 0.25)],
+    write_raw(path, ["v(lo_p)", "i(vsense)", "v(bb_p)"],
+              [gate, 1e-3 * model.switch_conductance((gate, 0.25), 0.09, 0.4, 1.2, 0.05), np.full(101, 0.25)],
               plotname="DC transfer characteristic")
     path.write_bytes(path.read_bytes()[:-100])
     with pytest.raises(rawfile.RawFileError):
-        model.fit_blocks(tmp_path, time.time() - 60, 1.2)
+        model.fit_blocks(tmp_path, ROOT, time.time() - 60, 1.2)
 
 
 # the compiled model
@@ -202,3 +281,48 @@ def test_model_gives_its_polynomial(tmp_path, code, a1, a3):
     assert coefficients[3] == pytest.approx(a3, rel=1e-3)
     assert np.mean(plot["v(out_p)"] + plot["v(out_n)"]) / 2 == pytest.approx(0.4, abs=1e-6)
     assert -plot["i(vdd)"][0] == pytest.approx(4e-3, rel=1e-6)
+
+
+def lo_deck(chain):
+    cards = " ".join(f"{name}={value}" for name, value in chain.items())
+    return f"""JOIDS model LO delay
+.model joids_test joids_i {cards} vstage={model.STAGE_WIDTH} vclk={model.CLOCK_WIDTH} vslew={model.SLEW_WIDTH}
+VDD vdd 0 1.2
+VCP clk_p 0 PULSE(0 1.2 0 30p 30p 220p 500p)
+VCN clk_n 0 PULSE(1.2 0 0 30p 30p 220p 500p)
+RRP rf_p vcm 50
+RRN rf_n vcm 50
+NDUT rf_p rf_n vcm clk_p clk_n 0 0 0 out_p out_n vdd 0 joids_test
+CLP out_p 0 0.5p
+CLN out_n 0 0.5p
+.options reltol=1e-5
+.control
+set filetype=binary
+tran 0.2p 3n 0 0.2p
+write lo.raw v(clk_p) v(clk_n) ndut#lo_p
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("chain", [
+    {"tau_stage": 30e-12, "kthreshold": 0.5, "tau_rise": 15e-12, "tau_fall": 15e-12},
+    {"tau_stage": 150e-12, "kthreshold": 0.45, "tau_rise": 30e-12, "tau_fall": 18e-12}])
+def test_compiled_lo_chain_matches_its_fit(tmp_path, chain):
+    print(f"compiled LO chain {chain}")
+    assert shutil.which("openvaf"), "openvaf is not on the PATH"
+    subprocess.run(["openvaf", str(ROOT / model.SOURCE), "-o", str(tmp_path / "joids_i.osdi")],
+                   check=True, capture_output=True, timeout=120)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {tmp_path / 'joids_i.osdi'}\n")
+    (tmp_path / "lo.sp").write_text(lo_deck(chain))
+    subprocess.run(["ngspice", "-b", "lo.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    plot = rawfile.read_one(tmp_path / "lo.raw")
+    clock = plot["v(clk_p)"] - plot["v(clk_n)"]
+    compiled = model.buffer_delays(plot["time"], clock, plot["v(ndut#lo_p)"], 1.2, 1e-9)
+    late = plot["time"] >= 1e-9
+    edges = model.edge_times(plot["time"][late], plot["v(ndut#lo_p)"][late], 1.2)
+    grid, wave = model.chain_response(plot["time"], clock, 1.2, **chain)
+    predicted = model.buffer_delays(grid, np.interp(grid, plot["time"], clock), wave, 1.2, 1e-9)
+    assert compiled == pytest.approx(predicted, abs=1e-12)
+    assert edges == pytest.approx(model.edge_times(grid[grid >= 1e-9], wave[grid >= 1e-9], 1.2), abs=1e-12)
+    assert compiled[0] > chain["tau_stage"] + chain["tau_rise"]
