@@ -24,6 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "joids.toml"
 DOC = ROOT / "doc"
 CORE = "ds_pairs"
+COMPARISONS = ("model.cg_error_db", "model.phase_error_deg", "model.vector_error_pct", "model.cg_emf_error_db",
+               "model_inband.iip3_error_db")
 NOISE_CORNER = "tt"
 NOISE_BAND = (100e3, 100e6)
 NOISE_FREQUENCY = 1e6
@@ -179,22 +181,25 @@ def printed_figure(figures, name, path):
 
 
 def core_source(path):
-    """'extracted core' where the run's netlist holds ds_pairs as Magic extracted it, else 'schematic'."""
+    """'extracted' and the cells that the run's netlist holds as Magic extracted them, else 'schematic'."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such netlist, so the source of its figures is unknown")
     lines = path.read_text(errors="replace").splitlines()
+    cells, extracted = set(), set()
     for index, line in enumerate(lines):
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == CORE:
-            header = []
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            name = words[1].lower()
+            cells.add(name)
             for previous in reversed(lines[:index]):
                 if not previous.startswith("*"):
                     break
-                header.append(previous.lower())
-            extracted = any(CORE in text and "extracted by magic" in text for text in header)
-            return "extracted core" if extracted else "schematic"
-    raise DatasheetError(f"{path}: holds no subcircuit {CORE}")
+                if name in previous.lower() and "extracted by magic" in previous.lower():
+                    extracted.add(name)
+    if CORE not in cells:
+        raise DatasheetError(f"{path}: holds no subcircuit {CORE}")
+    return f"extracted {', '.join(sorted(extracted))}" if extracted else "schematic"
 
 
 def folder_names(where):
@@ -538,7 +543,7 @@ def build(run, noise_run=None, config=CONFIG, doc=DOC):
         core = one_source([run_source(run, spec.bench, where) for where in wheres], spec.name)
         if spec.bench != "model":
             return core
-        return f"model against {core}" if spec.figure == "model.cg_error_db" else "model"
+        return f"model against {core}" if spec.figure in COMPARISONS else "model"
 
     lines = table_lines(specs, corners, values, source)
     gains = gain_curves(run, corners)

@@ -11,7 +11,9 @@ from measurement.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-EXTRACTED = "* The cells of bench noise\n* ds_pairs, extracted by Magic\n.subckt ds_pairs in_p in_n out_p out_n\n.ends\n"
+EXTRACTED = ("* The cells of bench noise\n* mixer_quad, extracted by Magic\n.subckt mixer_quad rf_p rf_n\n.ends\n"
+             "* ds_pairs, extracted by Magic\n.subckt ds_pairs in_p in_n out_p out_n\n.ends\n"
+             ".subckt cmfb out_p out_n\n.ends\n")
 SCHEMATIC = "* The cells of bench noise\n.subckt ds_pairs in_p in_n out_p out_n\n.ends\n"
 
 
@@ -142,7 +144,7 @@ def test_missing_configuration_fails(tmp_path):
 
 # netlist source
 
-@pytest.mark.parametrize("text, expected", [(EXTRACTED, "extracted core"), (SCHEMATIC, "schematic")])
+@pytest.mark.parametrize("text, expected", [(EXTRACTED, "extracted ds_pairs, mixer_quad"), (SCHEMATIC, "schematic")])
 def test_core_source(tmp_path, text, expected):
     path = tmp_path / "cells.spice"
     path.write_text(text)

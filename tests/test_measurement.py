@@ -380,3 +380,47 @@ def test_noise_folds_extracted_fingers():
     folded = noise.fold_extracted(power)
     assert folded == {"onoise_n.xdut.xgm.xpairs": 3.0, "onoise_n.xdut.xcm.xmsink_p.nsg13_lv_nmos": 0.5,
                       "onoise_rsp": 0.25}
+
+
+# pins of the channel
+
+def pin_record(impedance, common=0.0, differential_lo=0.0):
+    """Source and pins of a 2 x 50 ohm source into a known differential impedance, plus LO leakage."""
+    from measurement import channel
+    time = np.linspace(0, 130e-9, 400001)
+    emf = 8.944e-3 * np.exp(1j * 0.3)
+    pins = emf * impedance / (impedance + 2 * channel.SOURCE_OHM)
+    tone = lambda phasor, frequency: np.abs(phasor) * np.cos(2 * np.pi * frequency * (time - 30e-9) + np.angle(phasor))
+    source = tone(emf, channel.RF)
+    differential = tone(pins, channel.RF) + differential_lo * np.cos(2 * np.pi * channel.LO * time)
+    middle = 0.25 + common * np.cos(2 * np.pi * 2 * channel.LO * time)
+    return {"time": time, "v(rf_src_p)": source / 2, "v(rf_src_n)": -source / 2,
+            "v(rf_p)": middle + differential / 2, "v(rf_n)": middle - differential / 2}
+
+
+@pytest.mark.parametrize("impedance", [238 - 62j, 60 + 20j])
+def test_input_match_of_a_known_load(impedance):
+    from measurement import channel
+    print(f"pins loaded by {impedance} ohm")
+    found, reflection = channel.input_match(pin_record(impedance))
+    assert found == pytest.approx(impedance, rel=1e-3)
+    assert reflection == pytest.approx((impedance - 100) / (impedance + 100), abs=1e-3)
+
+
+def test_lo_emission_of_known_leakage():
+    from measurement import channel
+    print("2.7 mV of 4 GHz common mode and 100 uV of 2 GHz differential on the pins")
+    levels = channel.lo_emission(pin_record(238 - 62j, common=2.7e-3, differential_lo=100e-6))
+    assert levels["lo2_cm_dbm"] == pytest.approx(10 * np.log10(2.7e-3 ** 2 / 100 / 1e-3), abs=0.01)
+    assert levels["lo2_cm_dbm"] == pytest.approx(-41.37, abs=0.01)
+    assert levels["lo_dm_dbm"] == pytest.approx(10 * np.log10(100e-6 ** 2 / 200 / 1e-3), abs=0.01)
+    assert levels["lo_cm_dbm"] < -150 and levels["lo2_dm_dbm"] < -150
+
+
+def test_pins_without_the_source_fail():
+    from measurement import channel
+    print("a record without the source nodes can't give the match")
+    record = pin_record(238 - 62j)
+    del record["v(rf_src_p)"]
+    with pytest.raises(KeyError):
+        channel.input_match(record)
