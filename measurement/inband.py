@@ -29,9 +29,10 @@ TRAN = "tran 2p 130n 0 2p"
 # the upper product too, so the floor run keeps the lower tone alone, and both its 10 and 40 MHz
 # bins count as floor.
 # The floor is about -92 dBc, set by vcm, which still rises by about 0.5 mV over the record and
-# moves the gain by about 1e-4. At code 2 at tt the product clears it by 20 dB only from about
-# 25 mV, where the fifth order already sets the slope (4.4 dB/dB from 30 to 40 mV), so the bench
-# refuses the intercept at these levels.
+# moves the gain by about 1e-4. Settling for 130 ns in place of 30 ns lowers it by only 7 dB.
+# At code 2 at tt the product clears it by 20 dB only from about 25 mV, where the fifth order
+# already sets the slope (4.4 dB/dB from 30 to 40 mV), so the bench refuses the intercept at
+# these levels.
 LEVELS = (30e-3, 40e-3)
 FLOOR_MARGIN_DB = 20.0
 SOURCE_RESISTANCE = 100.0
@@ -214,7 +215,8 @@ def measure(folder, levels=LEVELS, started=None):
     records = [record(read(folder / run_name(level), started), level) for level in levels]
     top = levels[-1]
     plot = read(folder / floor_name(top), started)
-    floor = Floor(top, baseband_phasors(plot, "v(out_p)", "v(out_n)"), baseband_phasors(plot, "v(xdut.bb_p)", "v(xdut.bb_n)"))
+    floor = Floor(top, baseband_phasors(plot, "v(out_p)", "v(out_n)"),
+                  baseband_phasors(plot, "v(xdut.bb_p)", "v(xdut.bb_n)"))
     intercept = twotone.fit([entry.tones() for entry in records])
     return InBand(records, floor, intercept)
 
