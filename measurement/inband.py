@@ -14,7 +14,7 @@ from .decks import bench_body, simulate, write_spiceinit
 from .spectrum import phasors
 
 BENCH = Path("benches/inband.sp")
-CODE = 2
+CODE = 0
 
 # tones above the LO, and the baseband bins of the record
 FLO = 2e9
@@ -30,15 +30,16 @@ TRAN = "tran 2p 130n 0 2p"
 # bins count as floor.
 # The floor is about -92 dBc, set by vcm, which still rises by about 0.5 mV over the record and
 # moves the gain by about 1e-4. Settling for 130 ns in place of 30 ns lowers it by only 7 dB.
-# At code 2 at tt the product clears it by 20 dB only from about 25 mV, where the fifth order
-# already sets the slope (4.4 dB/dB from 30 to 40 mV), so the bench refuses the intercept at
-# these levels.
-LEVELS = (30e-3, 40e-3)
+# At the best code (2 at tt) the product clears it by 20 dB only from about 25 mV, where the fifth
+# order already sets the slope (4.4 dB/dB from 30 to 40 mV), so the comparison with the model runs
+# with the auxiliary pair off, where the cubic stands well above the floor at 10 and 20 mV.
+LEVELS = (10e-3, 20e-3)
 FLOOR_MARGIN_DB = 20.0
 SOURCE_RESISTANCE = 100.0
 PARALLEL_RUNS = 3
 
-SAVED = "v(out_p) v(out_n) v(xdut.bb_p) v(xdut.bb_n) v(rf_p) v(rf_n)"
+BASEBAND = ("v(xdut.bb_p)", "v(xdut.bb_n)")
+SAVED = f"v(out_p) v(out_n) {' '.join(BASEBAND)} v(rf_p) v(rf_n)"
 
 
 class InBandError(ValueError):
@@ -138,12 +139,12 @@ def iip3_dbm(intercept):
 
 # decks
 
-def run_name(level):
-    return f"inband_{level * 1e3:g}mv.raw"
+def run_name(level, prefix="inband"):
+    return f"{prefix}_{level * 1e3:g}mv.raw"
 
 
-def floor_name(level):
-    return f"inband_floor_{level * 1e3:g}mv.raw"
+def floor_name(level, prefix="inband"):
+    return f"{prefix}_floor_{level * 1e3:g}mv.raw"
 
 
 def deck(root, level, raw, code=CODE, single=False):
@@ -201,22 +202,20 @@ def baseband_phasors(plot, positive, negative):
     return phasors(plot["time"], difference, START, LENGTH, [LOW, HIGH, PRODUCT_LOW, PRODUCT_HIGH], SAMPLES)
 
 
-def record(plot, level):
+def record(plot, level, baseband=BASEBAND):
     pins = phasors(plot["time"], plot["v(rf_p)"] - plot["v(rf_n)"], START, LENGTH, [FLO + LOW, FLO + HIGH], SAMPLES)
-    return Record(level, baseband_phasors(plot, "v(out_p)", "v(out_n)"),
-                  baseband_phasors(plot, "v(xdut.bb_p)", "v(xdut.bb_n)"), pins)
+    return Record(level, baseband_phasors(plot, "v(out_p)", "v(out_n)"), baseband_phasors(plot, *baseband), pins)
 
 
-def measure(folder, levels=LEVELS, started=None):
+def measure(folder, levels=LEVELS, started=None, prefix="inband", baseband=BASEBAND):
     """Fit the runs in the folder without judging them."""
     levels = sorted(levels)
     if len(levels) < 2:
         raise twotone.FitError(f"need two or more levels, got {levels}")
-    records = [record(read(folder / run_name(level), started), level) for level in levels]
+    records = [record(read(folder / run_name(level, prefix), started), level, baseband) for level in levels]
     top = levels[-1]
-    plot = read(folder / floor_name(top), started)
-    floor = Floor(top, baseband_phasors(plot, "v(out_p)", "v(out_n)"),
-                  baseband_phasors(plot, "v(xdut.bb_p)", "v(xdut.bb_n)"))
+    plot = read(folder / floor_name(top, prefix), started)
+    floor = Floor(top, baseband_phasors(plot, "v(out_p)", "v(out_n)"), baseband_phasors(plot, *baseband))
     intercept = twotone.fit([entry.tones() for entry in records])
     return InBand(records, floor, intercept)
 
@@ -235,23 +234,23 @@ def intercept(folder, levels=LEVELS, started=None):
     return judge(measure(folder, levels, started))
 
 
-def print_result(result):
+def print_result(result, prefix="inband"):
     for entry in result.records:
         millivolts = f"{entry.level * 1e3:g}mv"
-        report(f"inband_im3_{millivolts}_10meg_dbc", entry.dbc("output", 2))
-        report(f"inband_im3_{millivolts}_40meg_dbc", entry.dbc("output", 3))
-        report(f"inband_bb_im3_{millivolts}_10meg_dbc", entry.dbc("baseband", 2))
-        report(f"inband_bb_im3_{millivolts}_40meg_dbc", entry.dbc("baseband", 3))
-        report(f"inband_gm_im3_{millivolts}_40meg_dbc", entry.gm_own_dbc())
-    report("inband_floor_10meg_dbc", result.floor.dbc("output", 2))
-    report("inband_floor_40meg_dbc", result.floor.dbc("output", 3))
-    report("inband_bb_floor_10meg_dbc", result.floor.dbc("baseband", 2))
-    report("inband_bb_floor_40meg_dbc", result.floor.dbc("baseband", 3))
-    report("inband_gain_db", result.gain_db)
-    report("inband_cg_db", result.cg_db)
-    report("inband_slope", result.slope)
-    report("inband_floor_margin_db", result.floor_margin_db)
-    report("inband_iip3_dbm", result.iip3_dbm)
+        report(f"{prefix}_im3_{millivolts}_10meg_dbc", entry.dbc("output", 2))
+        report(f"{prefix}_im3_{millivolts}_40meg_dbc", entry.dbc("output", 3))
+        report(f"{prefix}_bb_im3_{millivolts}_10meg_dbc", entry.dbc("baseband", 2))
+        report(f"{prefix}_bb_im3_{millivolts}_40meg_dbc", entry.dbc("baseband", 3))
+        report(f"{prefix}_gm_im3_{millivolts}_40meg_dbc", entry.gm_own_dbc())
+    report(f"{prefix}_floor_10meg_dbc", result.floor.dbc("output", 2))
+    report(f"{prefix}_floor_40meg_dbc", result.floor.dbc("output", 3))
+    report(f"{prefix}_bb_floor_10meg_dbc", result.floor.dbc("baseband", 2))
+    report(f"{prefix}_bb_floor_40meg_dbc", result.floor.dbc("baseband", 3))
+    report(f"{prefix}_gain_db", result.gain_db)
+    report(f"{prefix}_cg_db", result.cg_db)
+    report(f"{prefix}_slope", result.slope)
+    report(f"{prefix}_floor_margin_db", result.floor_margin_db)
+    report(f"{prefix}_iip3_dbm", result.iip3_dbm)
 
 
 def main():

@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 import shutil
 import subprocess
 import time as clock
@@ -13,7 +14,7 @@ import numpy as np
 from scipy.optimize import curve_fit, least_squares
 from scipy.signal import lfilter
 
-from . import auxdc, rawfile, spectrum, trim, twotone
+from . import auxdc, inband, rawfile, spectrum, trim, twotone
 from .bandwidth import corner_frequency
 from .channel import conversion_gain, output_phasor, source_emf
 from .bench import corner_vdd, fail, guarded, report, run_folder
@@ -58,14 +59,17 @@ CHANNEL_CODE = 4
 
 # in-band two-tone test through the model
 TONE_LOW, TONE_HIGH = 10e6, 11e6
-# Per-tone EMF levels that keep both tones together inside the DC sweep at the baseband nodes,
-# where the fifth order is still small beside the fitted cubic.
-TONE_LEVELS = (5e-3, 10e-3, 14e-3)
+# Per-tone EMF levels that keep both tones together inside the DC sweep at the baseband nodes.
+# Below about 10 mV the model's product at the best code falls slower than 3 dB/dB (2.66 dB/dB
+# from 5 to 14 mV at tt), where the switches' own products meet the small residual cubic.
+TONE_LEVELS = (10e-3, 14e-3, 20e-3)
 FLOOR_MARGIN_DB = 20.0
 TONE_START, TONE_LENGTH = 200e-9, 1e-6
 TONE_TRAN = f"tran 5p {TONE_START + TONE_LENGTH:.6g} 0 5p"
 TONE_SAMPLES = 2 ** 17
 SOURCE_RESISTANCE = 100.0
+INBAND_CORNER = "tt"
+MODEL_BASEBAND = ("v(ndut#bb_p)", "v(ndut#bb_n)")
 
 
 @dataclass
@@ -585,46 +589,55 @@ def sweep_half_range(folder):
     return min(float(np.max(np.abs(plot["v(v-sweep)"]))) for plot in plots)
 
 
-def main():
+def start_run():
+    """Run folder, project root, supply and start time, with the model compiled into the folder."""
     folder = run_folder()
     root = Path.cwd()
-    supply = corner_vdd()
-    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
-    check_channel_stimulus(root)
     for old in folder.glob("*.raw"):
         old.unlink()
     started = clock.time() - 1
 
     # compile first, since every deck's .spiceinit loads the model
-    model = compile_model(folder, root)
-    write_spiceinit(folder, [model])
+    write_spiceinit(folder, [compile_model(folder, root)])
+    return folder, root, corner_vdd(), started
+
+
+def fit_corner(pool, folder, root, supply, started):
+    """Run the block decks, fit every parameter, write the model cards and return them with the best code."""
+    list(pool.map(lambda deck: simulate(folder, *deck), block_decks(root, supply)))
+    parameters = fit_blocks(folder, root, started, supply)
+
+    # take every code's a3 from two tones behind the source and switch resistance
+    resistance = switch_resistance(parameters, supply)
+    list(pool.map(lambda deck: simulate(folder, *deck), tone_block_decks(root, resistance)))
+    intercepts = {}
+    for code in range(8):
+        runs = [trim.tones(fresh(folder / block_tone_name(code, amplitude), started), amplitude)
+                for amplitude in trim.AMPLITUDES]
+        intercepts[code] = twotone.fit(runs)
+        report(f"a3_dc_c{code}", parameters[f"a3_{code}"])
+        parameters[f"a3_{code}"] = cubic_from_tones(intercepts[code], parameters[f"a1_{code}"])
+        report(f"a3_tones_c{code}", parameters[f"a3_{code}"])
+    code = best_code(parameters)
+    report("best_code", code)
+    if not intercepts[code].slope_ok:
+        fail(f"the transconductor's two-tone slope at code {code} is {intercepts[code].slope:.2f} dB/dB, "
+             "outside 3 +- 0.3")
+    write_parameters(folder, parameters, os.environ.get("SIGNOFF_CORNER", "this corner"), supply)
+    return parameters, code
+
+
+def main():
+    check_channel_stimulus(Path.cwd())
+    folder, root, supply, started = start_run()
 
     with ThreadPoolExecutor(8) as pool:
         # start the transistor channel, the longest run, beside the block runs
         channel = pool.submit(simulate, folder, "channel.sp",
                               transistor_deck("JOIDS model: transistor channel", CHANNEL, root))
-        list(pool.map(lambda deck: simulate(folder, *deck), block_decks(root, supply)))
-        parameters = fit_blocks(folder, root, started, supply)
-
-        # take every code's a3 from two tones behind the source and switch resistance
-        resistance = switch_resistance(parameters, supply)
-        list(pool.map(lambda deck: simulate(folder, *deck), tone_block_decks(root, resistance)))
-        intercepts = {}
-        for code in range(8):
-            runs = [trim.tones(fresh(folder / block_tone_name(code, amplitude), started), amplitude)
-                    for amplitude in trim.AMPLITUDES]
-            intercepts[code] = twotone.fit(runs)
-            report(f"a3_dc_c{code}", parameters[f"a3_{code}"])
-            parameters[f"a3_{code}"] = cubic_from_tones(intercepts[code], parameters[f"a1_{code}"])
-            report(f"a3_tones_c{code}", parameters[f"a3_{code}"])
-        code = best_code(parameters)
-        report("best_code", code)
-        if not intercepts[code].slope_ok:
-            fail(f"the transconductor's two-tone slope at code {code} is {intercepts[code].slope:.2f} dB/dB, "
-                 "outside 3 +- 0.3")
+        parameters, code = fit_corner(pool, folder, root, supply, started)
 
         # run the model
-        write_parameters(folder, parameters, corner, supply)
         list(pool.map(lambda deck: simulate(folder, *deck), model_decks(root, code)))
         channel.result()
 
@@ -677,5 +690,50 @@ def main():
     report("iip3_dbm", iip3_dbm(intercept))
 
 
+def inband_model_decks(root, levels, code):
+    """The in-band bench with the model, at every level and, with the linear card, at the top level for the floor."""
+    bits = code_bits(code)
+    runs = [(level, 1, CARD, inband.run_name(level, "model_inband")) for level in levels]
+    runs.append((max(levels), 1, LINEAR_CARD, inband.floor_name(max(levels), "model_inband")))
+    decks = []
+    for level, high, card, raw in runs:
+        settings = {"tone": level, "high_on": high, **bits}
+        control = [f"alterparam {name} = {value:g}" for name, value in settings.items()]
+        control += ["reset", inband.TRAN, f"write {raw} v(out_p) v(out_n) {' '.join(MODEL_BASEBAND)} v(rf_p) v(rf_n)"]
+        decks.append((raw.replace(".raw", ".sp"), model_deck("JOIDS model: in-band two tones", inband.BENCH, root,
+                                                            control, card)))
+    return decks
+
+
+def main_inband():
+    """Transistor and model in-band two tones at the typical corner, through the same bench."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner != INBAND_CORNER:
+        print(f"the in-band transistor run is held at {INBAND_CORNER} alone, so {corner} prints no figure", flush=True)
+        return
+    folder, root, supply, started = start_run()
+
+    with ThreadPoolExecutor(8) as pool:
+        # start the long transistor runs beside the block runs
+        transistors = [pool.submit(simulate, folder, *deck) for deck in inband.decks(root, inband.LEVELS, inband.CODE)]
+        fit_corner(pool, folder, root, supply, started)
+        list(pool.map(lambda deck: simulate(folder, *deck), inband_model_decks(root, inband.LEVELS, inband.CODE)))
+        for run in transistors:
+            run.result()
+
+    # both intercepts, judged alike
+    measured = {}
+    for name, prefix, baseband in (("transistor", "inband", inband.BASEBAND),
+                                   ("model", "model_inband", MODEL_BASEBAND)):
+        result = inband.measure(folder, inband.LEVELS, started, prefix, baseband)
+        inband.print_result(result, prefix)
+        inband.judge(result)
+        measured[name] = result.iip3_dbm
+    report("code", inband.CODE)
+    report("iip3_transistor_dbm", measured["transistor"])
+    report("iip3_model_dbm", measured["model"])
+    report("iip3_error_db", abs(measured["model"] - measured["transistor"]))
+
+
 if __name__ == "__main__":
-    guarded(main)
+    guarded(main_inband if "--inband" in sys.argv[1:] else main)
