@@ -209,3 +209,66 @@ then gave 13.59 dB (``signoff sim signoff/joids.toml model --corner tt``). A pla
 20 MHz value was also replaced by a fixed part and a Miller branch that falls with the output
 pole, because the baseband node's capacitance drops from 5.43 pF at 20 MHz to 4.3 pF at 2 GHz.
 That change moved the model by 0.06 dB.
+
+CMFB error pair's tail out of saturation at slow and hot
+--------------------------------------------------------
+Once the operating-point bench printed the CMFB error pair's tail, its Vds less Vdsat read
+-23 mV at ss_hot, where the core current is highest and the pair's sources sit highest. The tail
+and its mirror diode were 4/1 um. They are 16/1 um, and the same bench
+(``signoff sim signoff/joids.toml oppoint --corner tt,ss_hot,ss_cold,ff_cold``) gives +94 mV at
+ss_hot and 0.17 V or more elsewhere, with the loop's phase margin unchanged (85.8 to 91.1 deg
+from ``cmfb_loop``). The margin is now the row ``cmfb_tail_headroom``.
+
+Model output 119 degrees away from the transistors
+--------------------------------------------------
+The first model switched its LO phases at the clock's zero crossing, while the transistor buffer
+delays the clock by 182 ps at tt. At a 2 GHz LO that turns the IF output by 131 degrees, and the
+model bench at tt measured -118.8 degrees on the channel stimulus while the magnitude-only row
+read 0.02 dB. The LO path of the model is now four stages of a logistic and a lag, with the last
+stage's threshold and its rise and fall fitted to the buffer's rising and falling delays and
+edges in the LO block run. Three steps were taken at tt, each measured by the model bench
+(``signoff sim signoff/joids.toml model --corner tt``) against the same transistor run:
+
+#. Four equal-edged stages: delay 182.7 against 182.0 ps, phase error 2.3 degrees, vector error
+   4.4%, but the model's pins 2.3% under the transistors' and its gain from the source 0.18 dB
+   low.
+#. The last stage's own rise, fall and threshold: the model's LO matches within 0.7 ps at
+   mid-rail and 0.1 ps in its edges, the pins come within 0.7% and the gain from the source
+   within 0.07 dB, because the conduction window narrows as the transistors' does. The phase
+   error rose to 3.2 degrees.
+#. A second pole in the transconductor's path, fitted with the output pole in magnitude and phase
+   on the transconductor's own AC run up to 300 MHz: the transistors lag 4.2 degrees at 20 MHz
+   where one pole gave 3.5. The phase error fell to 2.4 degrees and the vector error to 4.2%.
+
+A first version of the slewed last stage put its changing time constant on the capacitive term,
+and ngspice stalled in the channel transient. The time constant now sits in the stage's
+conductance, as an inverter's pull-up and pull-down do.
+
+Model's two-tone product with switches of their own
+---------------------------------------------------
+With each switch conducting on its own channel voltage, the model's mixer makes products of its
+own. The floor run, which zeroed only the cubic, then stood 2 dB under the product at tt and
+failed. The floor run now also freezes each switch's threshold at vcm. At the best code the
+model's product fell at 2.66 dB/dB from 5 to 14 mV of EMF, where the switches' products meet the
+small residual cubic, so the model's own in-band tones are 10, 14 and 20 mV, where the slope is
+2.9 dB/dB (scratch runs of the model decks of the model bench at tt).
+
+Transistor in-band intercept at the best code
+---------------------------------------------
+The transistor channel at tt, code 2, with tones 20 and 30 MHz above the LO (``benches/inband.sp``)
+gave no intercept with a slope of 3 +- 0.3 dB/dB. Its floor, the 10 and 40 MHz bins of a run with
+the lower tone alone, is about -92 dBc, set by vcm, which still drifts by about 0.5 mV across the
+record. The product at code 2 clears that floor by 20 dB only from about 25 mV a tone, where the
+fifth order of the transconductor sets the slope. The product at the baseband nodes stood 23 to
+28 dB under the output's, so the mixer switches are not the source. Three attempts are recorded:
+
+#. 10 and 20 mV: slope 2.84 dB/dB, the 10 mV product at the floor, +12.85 dBm.
+#. 20 to 40 mV in pairs: slopes 4.35 to 4.43 dB/dB, +10.6 to +7.7 dBm, floor margin 25 dB at 30
+   and 40 mV.
+#. 230 ns of record with 130 ns of settling: the floor fell only to -99 dBc, and 10 and 20 mV gave
+   a slope of 3.43 dB/dB with 2.4 dB of margin.
+
+Subtracting the single-tone leakage offline gave a slope of 3.76 dB/dB and about +9.4 dBm at 10
+and 20 mV, beside the model's +9.9 dBm. The comparison with the model therefore runs with the
+auxiliary pair off, where the cubic stands clear of the floor, and the best code's transistor
+intercept stays listed in ``signoff/pending``.
