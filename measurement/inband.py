@@ -1,16 +1,14 @@
-"""In-band two-tone intercept on transistors"""
+"""In-band two-tone intercept"""
 
 import os
-import time as clock
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import rawfile, twotone
-from .bench import fail, guarded, report, run_folder
-from .decks import bench_body, simulate, write_spiceinit
+from .bench import report
+from .decks import bench_body
 from .spectrum import phasors
 
 BENCH = Path("benches/inband.sp")
@@ -36,7 +34,6 @@ TRAN = "tran 2p 130n 0 2p"
 LEVELS = (10e-3, 20e-3)
 FLOOR_MARGIN_DB = 20.0
 SOURCE_RESISTANCE = 100.0
-PARALLEL_RUNS = 3
 
 BASEBAND = ("v(xdut.bb_p)", "v(xdut.bb_n)")
 SAVED = f"v(out_p) v(out_n) {' '.join(BASEBAND)} v(rf_p) v(rf_n)"
@@ -126,7 +123,7 @@ class InBand:
 
     @property
     def floor_margin_db(self):
-        """Upper product at the lowest level over the larger floor bin at the highest level, in volts."""
+        """Upper product at the lowest level over the larger floor bin of the floor run at that level, in volts."""
         floor = max(abs(self.floor.output[2]), abs(self.floor.output[3]))
         return 20 * np.log10(abs(self.records[0].output[3]) / floor)
 
@@ -162,29 +159,11 @@ def deck(root, level, raw, code=CODE, single=False):
 
 
 def decks(root, levels=LEVELS, code=CODE):
-    """Every level's deck, then the floor at the highest level."""
+    """Every level's deck, then the floor at the lowest level, whose product it is held against."""
     runs = [(run_name(level).replace(".raw", ".sp"), deck(root, level, run_name(level), code)) for level in levels]
-    top = max(levels)
-    runs.append((floor_name(top).replace(".raw", ".sp"), deck(root, top, floor_name(top), code, single=True)))
+    low = min(levels)
+    runs.append((floor_name(low).replace(".raw", ".sp"), deck(root, low, floor_name(low), code, single=True)))
     return runs
-
-
-def run(folder, root, levels=LEVELS, code=CODE):
-    """Simulate every deck in the folder, a few at a time, and return each run's time in seconds."""
-    write_spiceinit(folder)
-    for old in [folder / run_name(level) for level in levels] + [folder / floor_name(max(levels))]:
-        old.unlink(missing_ok=True)
-
-    def timed(item):
-        name, text = item
-        began = clock.time()
-        simulate(folder, name, text)
-        seconds = clock.time() - began
-        print(f"{name} ran in {seconds:.0f} s", flush=True)
-        return name, seconds
-
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        return dict(pool.map(timed, decks(root, levels, code)))
 
 
 # analysis
@@ -213,9 +192,8 @@ def measure(folder, levels=LEVELS, started=None, prefix="inband", baseband=BASEB
     if len(levels) < 2:
         raise twotone.FitError(f"need two or more levels, got {levels}")
     records = [record(read(folder / run_name(level, prefix), started), level, baseband) for level in levels]
-    top = levels[-1]
-    plot = read(folder / floor_name(top, prefix), started)
-    floor = Floor(top, baseband_phasors(plot, "v(out_p)", "v(out_n)"), baseband_phasors(plot, *baseband))
+    plot = read(folder / floor_name(levels[0], prefix), started)
+    floor = Floor(levels[0], baseband_phasors(plot, "v(out_p)", "v(out_n)"), baseband_phasors(plot, *baseband))
     intercept = twotone.fit([entry.tones() for entry in records])
     return InBand(records, floor, intercept)
 
@@ -251,24 +229,3 @@ def print_result(result, prefix="inband"):
     report(f"{prefix}_slope", result.slope)
     report(f"{prefix}_floor_margin_db", result.floor_margin_db)
     report(f"{prefix}_iip3_dbm", result.iip3_dbm)
-
-
-def main():
-    folder = run_folder()
-    root = Path.cwd()
-    started = clock.time() - 1
-
-    # simulate the levels and the floor
-    run(folder, root)
-
-    # fit, print, then judge
-    result = measure(folder, LEVELS, started)
-    print_result(result)
-    try:
-        judge(result)
-    except InBandError as error:
-        fail(str(error))
-
-
-if __name__ == "__main__":
-    guarded(main)

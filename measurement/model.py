@@ -691,10 +691,10 @@ def main():
 
 
 def inband_model_decks(root, levels, code):
-    """The in-band bench with the model, at every level and, with the linear card, at the top level for the floor."""
+    """The in-band bench with the model, at every level and, with the linear card, at the lowest level for the floor."""
     bits = code_bits(code)
     runs = [(level, 1, CARD, inband.run_name(level, "model_inband")) for level in levels]
-    runs.append((max(levels), 1, LINEAR_CARD, inband.floor_name(max(levels), "model_inband")))
+    runs.append((min(levels), 1, LINEAR_CARD, inband.floor_name(min(levels), "model_inband")))
     decks = []
     for level, high, card, raw in runs:
         settings = {"tone": level, "high_on": high, **bits}

@@ -50,8 +50,8 @@ def channel(level, high_on=1.0, a1=4.8, a3=0.0, a5=0.0, cross=0.0, mixer_a3=0.0,
 def write_runs(folder, levels, floor_extra=None, **terms):
     for level in levels:
         write_raw(folder / inband.run_name(level), NAMES, channel(level, **terms))
-    top = max(levels)
-    write_raw(folder / inband.floor_name(top), NAMES, channel(top, high_on=0.0, extra=floor_extra, **terms))
+    low = min(levels)
+    write_raw(folder / inband.floor_name(low), NAMES, channel(low, high_on=0.0, extra=floor_extra, **terms))
 
 
 def known_iip3_dbm(a1, a3):
@@ -127,7 +127,7 @@ def test_missing_run_fails(tmp_path):
 def test_missing_floor_fails(tmp_path):
     print("a missing floor run fails")
     write_runs(tmp_path, LEVELS, a1=A1, a3=A3)
-    (tmp_path / inband.floor_name(LEVELS[-1])).unlink()
+    (tmp_path / inband.floor_name(LEVELS[0])).unlink()
     with pytest.raises(rawfile.RawFileError, match="no such raw file"):
         inband.measure(tmp_path, LEVELS)
 
