@@ -33,5 +33,5 @@ XDUT rf_p rf_n vcm clk_p clk_n aux0 aux1 aux2 out_p out_n vdd 0 joids_i
 CLP out_p 0 0.5p
 CLN out_n 0 0.5p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
 .end
