@@ -57,6 +57,13 @@ NOISE_FIT = (1e5, 31.6e6)
 NOISE_CHECK = 1e6
 CHANNEL_CODE = 4
 
+# transconductor two tones for every code's a3
+# Tones 10 MHz apart give whole periods in a 100 ns record, a sixth of the code search's 1.2 us,
+# because the block has no LO and settles within its output pole.
+BLOCK_LOW, BLOCK_HIGH = 20e6, 30e6
+BLOCK_START, BLOCK_LENGTH = 100e-9, 100e-9
+BLOCK_TRAN = f"tran 0.1n {BLOCK_START + BLOCK_LENGTH:.6g} 0 0.1n"
+
 # in-band two-tone test through the model
 TONE_LOW, TONE_HIGH = 10e6, 11e6
 # Per-tone EMF levels that keep both tones together inside the DC sweep at the baseband nodes.
@@ -519,12 +526,18 @@ def tone_block_decks(root, resistance, codes=range(8)):
     for code in codes:
         control = []
         for amplitude in trim.AMPLITUDES:
-            settings = {**code_bits(code), "tone": amplitude, "ron": resistance}
+            settings = {**code_bits(code), "tone": amplitude, "ron": resistance,
+                        "tone_low": BLOCK_LOW, "tone_high": BLOCK_HIGH}
             control += [f"alterparam {name} = {value:g}" for name, value in settings.items()]
-            control += ["reset", trim.TRAN, f"write {block_tone_name(code, amplitude)} v(out_p) v(out_n)", "destroy all"]
+            control += ["reset", BLOCK_TRAN, f"write {block_tone_name(code, amplitude)} v(out_p) v(out_n)", "destroy all"]
         decks.append((f"block_tones_c{code}.sp",
                       transistor_deck("JOIDS model block: transconductor two-tone", GM_TONES, root, control)))
     return decks
+
+
+def block_tones(plot, amplitude):
+    output = plot["v(out_p)"] - plot["v(out_n)"]
+    return twotone.measure(plot["time"], output, BLOCK_START, BLOCK_LENGTH, BLOCK_LOW, BLOCK_HIGH, amplitude)
 
 
 def block_tone_name(code, amplitude):
@@ -612,7 +625,7 @@ def fit_corner(pool, folder, root, supply, started):
     list(pool.map(lambda deck: simulate(folder, *deck), tone_block_decks(root, resistance)))
     intercepts = {}
     for code in range(8):
-        runs = [trim.tones(fresh(folder / block_tone_name(code, amplitude), started), amplitude)
+        runs = [block_tones(fresh(folder / block_tone_name(code, amplitude), started), amplitude)
                 for amplitude in trim.AMPLITUDES]
         intercepts[code] = twotone.fit(runs)
         report(f"a3_dc_c{code}", parameters[f"a3_{code}"])
