@@ -272,3 +272,36 @@ Subtracting the single-tone leakage offline gave a slope of 3.76 dB/dB and about
 and 20 mV, beside the model's +9.9 dBm. The comparison with the model therefore runs with the
 auxiliary pair off, where the cubic stands clear of the floor, and the best code's transistor
 intercept stays listed in ``signoff/pending``.
+
+LO buffer's last stage against the 2xLO emission
+------------------------------------------------
+The 4 GHz common mode on the RF pins follows the level at which the LO phases cross, and the last
+stage's unequal rise and fall set that level (0.42 to 0.47 VDD). Two last-stage PMOS sizes were
+tried on the extracted ``lo_buffer``, each with the channel bench at the four corners
+(``signoff sim signoff/joids.toml channel``):
+
+#. 40/0.13 um in 8 fingers: the common mode fell by 4 to 5 dB to -49.2 dBm at tt and -45.9 dBm at
+   ss_hot, but the crossing rose to 0.53 VDD at tt and ff_cold.
+#. 35/0.13 um in 7 fingers, at tt only: -46.3 dBm, with the crossing at 0.50 VDD.
+
+A crossing at or above mid-rail lets both diagonals conduct together, which the first cut's
+failure above showed, so the 30 um stage was kept and the emission stays listed.
+
+LO buffer layout refused by DRC and LVS
+---------------------------------------
+The first ``signoff run signoff/lo_buffer.toml`` reported pSD.e and 88 Cnt.g1 errors, and LVS
+found a parasitic PNP. The pSD cover over each PMOS row had been offset by a variable that a via
+loop overwrote, so it reached over the ntap rail. The cover is now taken from the placed PMOS
+instances' own pSD. The stacked vias at the latch gates also had Metal2 pads of 0.084 um^2, under
+the 0.144 um^2 minimum area, and are now 0.4 by 0.4 um.
+
+Mixer switches drawn with fewer fingers
+---------------------------------------
+The quad is drawn with each switch as two units of two 8.75 um fingers, four in all where the
+schematic had seven, so that the extracted channel carries fewer devices. The wider fingers lower
+the on-resistance from 28.9 to 27.3 ohm at tt and from 44.5 to 40.7 ohm at ss_cold
+(``signoff run signoff/mixer_quad.toml``). A lower switch resistance loads the pins harder, and
+the pins-to-baseband gain of the channel bench now reads +0.38 dB at ff_cold, -0.17 dB at tt and
+-0.67 dB at ss_cold (the baseband nodes of the sign-off run's channel records), so ff_cold sits
+0.38 dB over the mixer's budget of 0 to -2 dB. No row depends on it, and the conversion gain at
+ff_cold is 14.82 dB against 14.74 dB before.

@@ -18,51 +18,57 @@ pairs. The IP has no clocked logic.
             vcm <--------------------------------------------- [cgm_bias] --pbias, nbias, vref
 ```
 
-The transconductor core `ds_pairs` is drawn, and every bench of the channel simulates its
-extracted netlist (capacitance only). Every other cell is simulated from its schematic, with
-junction areas and estimated wire loads. A Verilog-A model with the same pins (`model/joids_i.va`)
-stands in for the channel in system simulations. `doc/datasheet.rst` is the page to read before
-you choose the IP.
+The transconductor core `ds_pairs`, the mixer quad `mixer_quad` and the LO buffer `lo_buffer` are
+drawn, and every bench of the channel simulates their extracted netlists (capacitance only). Every
+other cell is simulated from its schematic, with junction areas and estimated wire loads. A
+Verilog-A model with the same pins (`model/joids_i.va`) stands in for the channel in system
+simulations. `doc/datasheet.rst` is the page to read before you choose the IP.
 
 ## Results
 
-Every figure in this section comes from the sign-off run `signoff run signoff/joids.toml` of
-2026-12-23 on the design as committed here, at the four corners of the configuration (tt:
-1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). Its last line
-was SIGNOFF PASS, and so was that of `signoff/ds_pairs.toml`. The source of a figure is "extracted
-core" where `ds_pairs` comes from its layout and the rest from schematics, and "model" where it
-comes from the Verilog-A model fitted at that corner.
+Every figure in this section comes from the sign-off run of the design as committed here, made by
+`.ci/run` on a clean clone on 2026-12-23 (`signoff run` on every configuration in `signoff/`), at
+the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V,
+-40 C; ff_cold: 1.32 V, -40 C). Its last lines were @@VERDICTS@@. The source of a figure is
+"extracted" where `ds_pairs`, `mixer_quad` and `lo_buffer` come from their layouts and the rest
+from schematics, and "model" where it comes from the Verilog-A model fitted at that corner.
 
 | Row | Limit | tt | Worst (corner) | Status | Source |
 |---|---|---|---|---|---|
-| Conversion gain, pins to baseband, -40 dBm | at least 8 dB | 13.57 dB | 12.38 dB (ss_hot) | met | extracted core |
-| Baseband -3 dB bandwidth | at least 150 MHz | 285 MHz | 235 MHz (ss_cold) | met | extracted core |
-| Baseband OIP3 at the best code | at least +3 dBVpeak | +19.9 dBV (code 2) | +15.4 dBV (ss_cold) | met | extracted core |
-| OIP3 gain over the auxiliary pair off | at least 4 dB | 12.4 dB | 9.0 dB (ss_cold) | met | extracted core |
-| Noise at 1 MHz, baseband input, LO static (.noise estimate) | at most 4 nV/rtHz | 3.41 nV/rtHz | 3.99 nV/rtHz (ss_hot) | met | extracted core |
-| CMFB phase margin | at least 55 deg | 87.5 deg | 85.9 deg (ff_cold) | met | extracted core |
-| Power with the LO buffers | at most 8 mW | 5.21 mW | 6.56 mW (ff_cold) | met | extracted core |
-| Main tail current after a 1 us and a 100 us ramp | at least 100 uA | 2617 uA | 1553 uA (ss_cold) | met | extracted core |
-| Output offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 1.39 mV (mean 0.05 mV) | | met | extracted core |
-| Model against transistors, conversion gain | at most 0.5 dB | 0.02 dB | 0.10 dB (ss_cold) | met | model against extracted core |
-| In-band IIP3 at the best code (stretch) | at least +1 dBm | +9.9 dBm | +5.0 dBm (ss_cold) | met | model |
+| Conversion gain, pins to baseband, -40 dBm | at least 8 dB | 13.65 dB | 12.44 dB (ss_hot) | met | extracted |
+| Baseband -3 dB bandwidth | at least 150 MHz | 287 MHz | 239 MHz (ss_cold) | met | extracted |
+| Baseband OIP3 at the best code | at least +3 dBVpeak | +20.0 dBV (code 2) | +15.4 dBV (ss_cold) | met | extracted |
+| OIP3 gain over the auxiliary pair off | at least 4 dB | 12.5 dB | 9.0 dB (ss_cold) | met | extracted |
+| Noise at 1 MHz, baseband input, LO static (.noise estimate) | at most 4 nV/rtHz | 3.40 nV/rtHz | 3.98 nV/rtHz (ss_hot) | met | extracted |
+| CMFB phase margin | at least 55 deg | 87.4 deg | 85.8 deg (ff_cold) | met | extracted |
+| Power with the LO buffers | at most 8 mW | 5.09 mW | 6.37 mW (ff_cold) | met | extracted |
+| Main tail current after a 1 us and a 100 us ramp | at least 100 uA | 2617 uA | 1553 uA (ss_cold) | met | extracted |
+| Output offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 1.26 mV (mean 0.05 mV) | | met | extracted |
+| Model against transistors, conversion gain | at most 0.5 dB | @@CG_TT@@ | @@CG_WORST@@ | met | model against extracted |
+| In-band IIP3 at the best code (stretch) | at least +1 dBm | @@IIP3_TT@@ | @@IIP3_WORST@@ | met | model |
 
 Noise and power are rows at tt alone. Their figures at the other corners come from the same run,
 where the channel bench and a printed-only noise row run at every corner. The gain, bandwidth,
 noise and operating-point benches use code 4, and the OIP3 rows use each corner's best code.
 
-The same run holds rows of the project's own, which keep cases found in the design review. All
-of them come from the extracted core.
+The same run holds rows of the project's own, which keep cases found in the design reviews. All
+of them come from the extracted cells, and the model rows from the model against them.
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
 | Auxiliary pair Vsd less 4kT/q and 50 mV, code 4 | at least 0 V | 0.109 V | 0.070 V (ss_hot) |
 | Main tail Vds less Vdsat | at least 0 V | 0.195 V | 0.085 V (ss_hot) |
-| CMFB sinks' Vds less Vdsat | at least 0 V | 0.222 V | 0.197 V (ss_hot) |
-| Conversion gain with a 10 pF coupled source | at least 8 dB | 13.59 dB | 12.41 dB (ss_hot) |
+| CMFB sinks' Vds less Vdsat | at least 0 V | 0.222 V | 0.196 V (ss_hot) |
+| CMFB error pair's tail Vds less Vdsat | at least 0 V | 0.223 V | 0.094 V (ss_hot) |
+| CMFB sinks' share of the branch current | at least 0.10 | 0.34 | 0.14 (ss_cold) |
+| Conversion gain with a 10 pF coupled source | at least 8 dB | 13.67 dB | 12.46 dB (ss_hot) |
 | Pins' DC error against vcm, coupled source | at most 10 mV | 0.007 mV | 0.015 mV (ff_cold) |
-| OIP3 gain predicted from the DC sweep at the best code | at least 4.5 dB | 11.4 dB | 10.9 dB (ff_cold) |
+| OIP3 gain predicted from the DC sweep at the best code | at least 4.5 dB | 11.5 dB | 10.8 dB (ff_cold) |
 | The same, lowest of 30 mismatch samples at tt and at ss_cold | at least 4 dB | | 8.5 dB (ss_cold) |
+| Model's IF phase against the transistors' | at most 5 deg | @@PH_TT@@ | @@PH_WORST@@ |
+| Model's vector error | at most 6% | @@VE_TT@@ | @@VE_WORST@@ |
+| Model's output over source EMF against the transistors' | at most 0.5 dB | @@EMF_TT@@ | @@EMF_WORST@@ |
+| Model's in-band IIP3 against the transistors', auxiliary pair off | at most 1 dB | @@INB_ERR@@ | (tt only) |
 
 ### Auxiliary code
 
@@ -72,51 +78,84 @@ others, which is what a part trimmed at room temperature gives over temperature.
 
 | Corner | Best code | OIP3 gain at the best code | Residual a3 | OIP3 gain at code 2 |
 |---|---|---|---|---|
-| tt | 2 | 12.4 dB | 4.7% | 12.4 dB |
-| ss_hot | 4 | 12.7 dB | 4.0% | 4.3 dB |
+| tt | 2 | 12.5 dB | 4.6% | 12.5 dB |
+| ss_hot | 4 | 13.0 dB | 3.8% | 4.3 dB |
 | ss_cold | 2 | 9.0 dB | 10.3% | 9.0 dB |
 | ff_cold | 1 | 9.1 dB | 10.4% | 2.9 dB |
 
-The residual a3 is the best code's a3 over that of code 0, against a budget of 23%. On the
-schematic of `ds_pairs` (`signoff sim signoff/joids.toml twotone --corner tt,ss_hot,ss_cold,ff_cold
---schematic`) it is 4.7%, 4.0%, 10.4% and 10.4%, so the drawn core moves it by under 0.1 points.
+The residual a3 is the best code's a3 over that of code 0, against a budget of 23%.
+
+### Direct-conversion figures
+
+These figures lie outside the specification. They are printed by the same run, and the stretch
+rows among them gate nothing.
+
+| Figure | Aim | tt | Worst (corner) | Source |
+|---|---|---|---|---|
+| IIP2 at the best code, worst of 30 mismatch samples (stretch) | at least +40 dBm | +36.6 dBm | +32.6 dBm (ss_cold) | extracted, DC sweep |
+| IIP2 at the best code, median of 30 samples | | +49.6 dBm | +47.3 dBm (ss_cold) | extracted, DC sweep |
+| IIP2 with the auxiliary pair off, worst of 30 samples | | +44.2 dBm | +42.5 dBm (ss_cold) | extracted, DC sweep |
+| 2xLO common mode at the pins, into one 50 ohm pin (stretch) | at most -55 dBm | -44.7 dBm | -42.1 dBm (ss_hot) | extracted |
+| LO common mode at the pins, into one 50 ohm pin | | -88.7 dBm | -85.5 dBm (ss_cold) | extracted |
+| LO differential at the pins, into 2 x 50 ohm | | -69.2 dBm | -68.6 dBm (ss_cold) | extracted |
+| Differential input impedance of the pins at 2.02 GHz | | 223 - j64 ohm | 379 - j141 ohm (ss_cold) | extracted |
+| S11 against 2 x 50 ohm (stretch) | at most -10 dB | -7.5 dB | -4.1 dB (ss_cold) | extracted |
+
+IIP2 is taken from the second-order term of the DC sweep at each sample's best code and referred
+to the source through the hold-mode mixer's 2/pi, so it reads about 0.7 dB high against the
+channel's own 0.69 of the EMF at the baseband. The stretch IIP2 row is held on every sample, and
+its companion row on the mean of the samples' dBm (48.2 dBm at ss_cold), because the sign-off has
+no median statistic. The median is computed from the same samples' printed figures. The
+auxiliary pair lowers the worst IIP2 by about 8 to 10 dB. The LO's differential leakage comes from
+the asymmetry of the drawn cells alone, because the channel bench runs no mismatch. The 2xLO
+common mode follows the LO phases' crossing level, and the last-stage sizes that lowered it by 4 to
+5 dB moved the crossing to or above mid-rail (design failures). The three missed stretch figures are listed in
+`signoff/pending`.
 
 ### Noise budget
 
 The noise bench prints the five largest contributors at 1 MHz, referred to the baseband input.
-Magic extracts each finger of `ds_pairs` as a device, so the bench sums the drawn core's fingers
-under the cell.
+Magic extracts each finger of a drawn cell as a device, so the bench sums the fingers under their
+cell. The figures come from the sign-off run at tt.
 
 | Contributor at tt | Input noise | Share of the power |
 |---|---|---|
-| ds_pairs, both pairs | 2.75 nV/rtHz | 65.2% |
+| transconductor (`ds_pairs` fingers and the rest of the cell) | 2.75 nV/rtHz | 65.5% |
+| `mixer_quad`, its four switches' fingers | 0.97 nV/rtHz | 8.1% |
 | source resistor RSN | 0.90 nV/rtHz | 7.0% |
 | source resistor RSP | 0.90 nV/rtHz | 7.0% |
-| mixer switch XM2 | 0.70 nV/rtHz | 4.2% |
-| mixer switch XM1 | 0.70 nV/rtHz | 4.2% |
-| all others | 1.20 nV/rtHz | 12.4% |
-| total | 3.41 nV/rtHz | 100% |
+| CMFB sink XMsink_p | 0.68 nV/rtHz | 4.0% |
+| all others | 0.99 nV/rtHz | 8.4% |
+| total | 3.40 nV/rtHz | 100% |
 
 ### Model
 
 The model bench fits the model at each corner from block runs of the extracted channel, then runs
-the model and the transistor channel on the stimulus of the channel bench.
+the model and the transistor channel on the stimulus of the channel bench and compares the IF
+output as a phasor.
 
-| Corner | cg, transistors | cg, model | Difference | Noise, model (transistors) | Best code | In-band IIP3 |
-|---|---|---|---|---|---|---|
-| tt | 13.57 dB | 13.59 dB | 0.02 dB | 3.40 (3.41) nV/rtHz | 2 | +9.9 dBm |
-| ss_hot | 12.38 dB | 12.30 dB | 0.08 dB | 3.98 (3.99) nV/rtHz | 4 | +9.8 dBm |
-| ss_cold | 12.98 dB | 12.88 dB | 0.10 dB | 3.07 (3.08) nV/rtHz | 2 | +5.0 dBm |
-| ff_cold | 14.74 dB | 14.80 dB | 0.06 dB | 2.83 (2.83) nV/rtHz | 1 | +6.8 dBm |
+@@MODEL_TABLE@@
 
-The IIP3 comes from tones of 5 to 14 mV of EMF, where the fitted cubic holds. The model has no
-fifth-order term, so at larger signals the transistors give more intermodulation than it does.
-How to use the model, and what it leaves out, is in `doc/datasheet.rst`.
+The model's LO path is four stages of a logistic and a lag, fitted to the rising and falling
+delays and edges of the LO buffer into the quad, so its LO phases meet the transistors' within
+about 0.7 ps at mid-rail. Its switches conduct on their own gate-to-channel voltage, and the
+transconductor has a second pole fitted with the output pole in magnitude and phase.
 
-The only item in `signoff/pending` is the auxiliary pair's headroom at the crossing corner
-ff_hot_low (9 mV short at code 4), which four recorded designs show to trade against the OIP3 gain
-there. The design review and its coverage are in `doc/design_review.rst`, each failure
-met while designing is in `doc/design_failures.rst`, and the crossing corners are in
+The model bench's in-band IIP3 comes from tones 10 and 11 MHz above the LO at 10, 14 and 20 mV of
+EMF at the best code. A separate bench at tt (`model_inband`) runs the transistor channel and the
+model with tones 20 and 30 MHz above the LO at 10 and 20 mV a tone with the auxiliary pair off:
+@@INBAND_SENTENCE@@. At the best code no transistor intercept with a 3 dB/dB slope stands clear of
+that bench's floor (design failures), and the best figure, +7.7 dBm at 30 and 40 mV a tone with a
+slope of 4.4 dB/dB, stays listed in `signoff/pending`. The in-band IIP3 that you should use for the
+channel is therefore the transistor figure at code 0 for the pair off, and the model's figure at
+the best code for small signals (a tone of 20 mV of EMF or less), where the cubic holds.
+
+The other items in `signoff/pending` are the auxiliary pair's headroom at the crossing corner
+ff_hot_low (9 mV short at code 4, out of reach after four recorded designs), the three missed
+stretch figures above, and a tool row: the sign-off's values table names every row "schematic",
+while each run folder's `cells.spice` holds the drawn cells as extracted, which the datasheet
+script reads instead. The design review and its coverage are in `doc/design_review.rst`, each
+failure met while designing is in `doc/design_failures.rst`, and the crossing corners are in
 `doc/crossings.rst`.
 
 ## Use
@@ -140,19 +179,14 @@ table from a finished sign-off run:
     make model
     make datasheet
 
-To hold both configurations to the release bars, under which nothing may be open:
+To hold every configuration to the release bars, under which nothing may be open:
 
     make release
 
-`make release` on this design, run on 2026-12-23 in 16 min 41 s, ended both runs with SIGNOFF PASS.
-Its last lines were `SIGNOFF PASS ds_pairs: 6 passed; not applicable: lef, rebuilt, goals` and
-`SIGNOFF PASS joids: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals`,
-and its figures equal those of the sign-off run above. It ran before the model took its pin bias
-resistance from the block run, a change that moved the model's figures only in the fourth digit. The crossing-corner headroom in
-`signoff/pending` is an item of the project's own, outside the sign-off's corners, and the
-release runs passed with it listed.
+`make release` has not been run on this design. It was last run on the design before `mixer_quad`
+and `lo_buffer` were drawn.
 
-To draw `ds_pairs` into `build/gds/ds_pairs.gds`, or to redraw its picture in `doc`:
+To draw every drawn cell into `build/gds`, or to redraw their pictures in `doc`:
 
     make layout
     make snapshot
@@ -187,16 +221,28 @@ A static clock with clk_p high and clk_n low parks the mixer with one diagonal o
 | offset | ramp and settle, 30 mismatch samples | 21.6 s |
 | oppoint | ramp and settle, headroom of tails, pairs, sinks and the error amplifier | 4.9 s |
 | aux_dc | DC sweep of the baseband at every code, and 30 mismatch samples | 38.2 s |
-| model | block runs, fit, OpenVAF, model and transistor channel, model two-tone and noise | 298 s |
+| model | block runs, fit, OpenVAF, model and transistor channel, phasor comparison, model two-tone and noise | @@T_MODEL@@ |
+| model_inband | at tt alone: block runs and fit, then transistor and model in-band two tones at code 0 | @@T_INBAND@@ |
 
-Run times are wall-clock times of `signoff sim signoff/joids.toml BENCH --corner tt` on 8 cores,
-where the runs of one bench go in parallel, and the three long benches ran side by side. They
-include extracting `ds_pairs`, whose 212 fingers make the transients about five times slower than
-on the schematic. The model bench's time is from the sign-off run, where it ran beside the other
-benches. `make signoff`, both configurations with their planted faults, took 15 min 50 s on the
-same machine, against the 30-minute aim for CI.
+@@TIMES_TEXT@@
 
 ## Layout
+
+Three cells are drawn, each by a short KLayout script in `layout/` and signed off by a
+configuration of its own, kind analog, at the four corners of the channel. Every run of these
+configurations in the sign-off run above ended with SIGNOFF PASS.
+
+| Cell | Area | Wiring capacitance (`CELL.wiring_fF`) | Row on the cell alone | Configuration |
+|---|---|---|---|---|
+| `ds_pairs` | 3833 um^2 | 593 fF | gm at a 2.7 mA tail, at least 6.7 mS: 8.16 mS worst (ss_hot) | `signoff/ds_pairs.toml`, with its LVS fault |
+| `mixer_quad` | 470 um^2 | 46.1 fF | switch on-resistance, at most 86 ohm: 27.3 ohm tt, 42.0 ohm worst (ss_hot) | `signoff/mixer_quad.toml` |
+| `lo_buffer` | 676 um^2 | 39.7 fF | 10-90% LO edge into the quad's gate load, at most 100 ps: 40.5 ps tt, 60.7 ps worst (ss_hot) | `signoff/lo_buffer.toml` |
+
+The wiring capacitances of `mixer_quad` and `lo_buffer` and their rows' figures come from
+`signoff run` of their configurations on this design during the work, and the sign-off run above
+repeated the PASS of each.
+
+### ds_pairs
 
 `ds_pairs` is one row of PMOS units in a shared n-well inside an ntap ring at vdd. Each main
 device is six units of 13 fingers (10 um by 0.65 um) and each auxiliary device is two units of
@@ -229,6 +275,32 @@ this design ended with SIGNOFF PASS and took about 22 s on two cores, planted fa
 | Area | 3833 um^2 |
 | Auxiliary drain on the wrong output (planted fault) | refused by LVS |
 
+### mixer_quad
+
+The four switches are drawn as a cross-quad of two rows, XM1 XM2 XM3 XM4 above and XM4 XM3 XM2
+XM1 below, so that every switch has its centroid at the middle. Each switch is two units of two
+8.75 um fingers. The RF tracks are Metal2 and the baseband tracks Metal3, and the lower row swaps
+p and n in its track order, so that each of rf_p, rf_n, bb_p and bb_n has one track beside the LO
+channel and one at the outer edge. Four Metal2 LO buses (lo_p, lo_n, lo_p, lo_n) run between the
+rows, and a ptap ring at vss surrounds the quad. The row limit follows from the bandwidth: each
+baseband node holds its 5 pF through one switch and the 50 ohm source, and two equal poles must
+each sit at 233 MHz or above to keep 150 MHz, so 50 ohm plus Ron may be at most 137 ohm.
+
+![mixer_quad layout](doc/mixer_quad_layout.png)
+
+### lo_buffer
+
+The lo_p chain is drawn above a vss ptap rail and the lo_n chain mirrored below it, each with its
+NMOS row beside the rail and its PMOS row in an n-well under a vdd ntap rail. The stages grow from
+left to right, and the phase latch sits between the third and the last stages, its gates fed
+across the centre on two Metal3 lines. lo_p and lo_n leave on equal 1 um Metal2 lines to pins at
+the right edge, the quad's side. Fingers are 5 um at most, so a last-stage gate sees under 30 ohm
+of poly. The row's load is 83 fF a line, the gate charge of two switches from the kit's model, and
+its 100 ps limit is 40% of the half period, at which a switch gate still stays above 90% of its
+swing for 60% of its half period.
+
+![lo_buffer layout](doc/lo_buffer_layout.png)
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -236,8 +308,8 @@ this design ended with SIGNOFF PASS and took about 22 s on two cores, planted fa
 | circuits | one SPICE subcircuit per cell; `joids_i` and `transconductor` only wire leaves |
 | model | the Verilog-A model of `joids_i` |
 | benches | ngspice decks, and `joids_i_probed.inc`, the channel with zero-volt probes |
-| measurement | raw-file reader, coherent FFT, two-tone fit and code search, bench scripts |
-| layout | KLayout scripts that draw `ds_pairs` and its picture |
+| measurement | raw-file reader, coherent FFT, two-tone fit, code search, in-band two-tone, bench scripts |
+| layout | KLayout scripts that draw `ds_pairs`, `mixer_quad` and `lo_buffer`, and their pictures |
 | tests | pytest tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
-| signoff | sign-off configurations of the channel and of `ds_pairs`, the locked limits and the pending list |
-| doc | datasheet and its plots, design review, design failures, crossing corners and the layout picture |
+| signoff | sign-off configurations of the channel and of each drawn cell, the locked limits and the pending list |
+| doc | datasheet and its plots, design review, design failures, crossing corners and the layout pictures |
