@@ -278,7 +278,7 @@ schematic. "Crossing run" is ``make crossings`` on the release design, whose fig
        falling delays and edges. A second transconductor pole fitted in magnitude and phase.
      - Rows ``model_phase`` (at most 5 deg) and ``model_vector`` (at most 6%) at every corner;
        the model bench prints both LO delays on the channel stimulus.
-     - Sign-off run: @@S1_RESULT@@
+     - Sign-off run: LO delay 114 to 261 ps on transistors, model within 0.7 ps; phase error 1.5 to 3.0 deg, vector error 2.7 to 5.4%.
    * - S2
      - Referred to each run's own pins, the model row hid its heavier pin loading. The model's pins
        read 2 to 4% low and its output over the source EMF was 0.18 to 0.41 dB low.
@@ -286,7 +286,7 @@ schematic. "Crossing run" is ``make crossings`` on the release design, whose fig
      - The last LO stage's own rise, fall and threshold narrow the model's conduction window as
        the buffer's does (design failures), and the model bench prints output over EMF for both.
      - Row ``model_cg_emf`` (at most 0.5 dB, aim 0.2) at every corner.
-     - Sign-off run: @@S2_RESULT@@
+     - Sign-off run: output over EMF within 0.03 to 0.12 dB of the transistors', model pins 0.5 to 0.8% under theirs.
    * - S3
      - The model's switches followed V(lo, vcm), so its mixer was linear, and no transistor run
        checked the in-band IIP3. A scratch run gave 7 to 10 dB more IM3 on transistors at code 2.
@@ -296,7 +296,7 @@ schematic. "Crossing run" is ``make crossings`` on the release design, whose fig
        two-tone bench at tt (tones 20 and 30 MHz above the LO) runs beside the model.
      - Row ``model_iip3`` at tt (at most 1 dB), with the auxiliary pair off; the best code's
        transistor intercept in ``signoff/pending``.
-     - Sign-off run: @@S3_RESULT@@ At code 2 the transistors give no intercept with a 3 dB/dB
+     - Sign-off run: code 0 at tt, transistors -2.5 dBm, model -3.0 dBm, 0.50 dB apart, slopes 3.10 and 3.00 dB/dB. At code 2 the transistors give no intercept with a 3 dB/dB
        slope above the bench's -92 dBc floor. The product at the baseband nodes stands 23 to
        28 dB under the output's, so the extra IM3 is the transconductor's fifth order, which the
        model leaves out (three attempts in the design failures).

@@ -44,8 +44,8 @@ from schematics, and "model" where it comes from the Verilog-A model fitted at t
 | Power with the LO buffers | at most 8 mW | 5.09 mW | 6.37 mW (ff_cold) | met | extracted |
 | Main tail current after a 1 us and a 100 us ramp | at least 100 uA | 2617 uA | 1553 uA (ss_cold) | met | extracted |
 | Output offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 1.26 mV (mean 0.05 mV) | | met | extracted |
-| Model against transistors, conversion gain | at most 0.5 dB | @@CG_TT@@ | @@CG_WORST@@ | met | model against extracted |
-| In-band IIP3 at the best code (stretch) | at least +1 dBm | @@IIP3_TT@@ | @@IIP3_WORST@@ | met | model |
+| Model against transistors, conversion gain | at most 0.5 dB | 0.00 dB | 0.05 dB (ss_cold) | met | model against extracted |
+| In-band IIP3 at the best code (stretch) | at least +1 dBm | +8.7 dBm | +5.7 dBm (ss_cold) | met | model |
 
 Noise and power are rows at tt alone. Their figures at the other corners come from the same run,
 where the channel bench and a printed-only noise row run at every corner. The gain, bandwidth,
@@ -65,10 +65,10 @@ of them come from the extracted cells, and the model rows from the model against
 | Pins' DC error against vcm, coupled source | at most 10 mV | 0.007 mV | 0.015 mV (ff_cold) |
 | OIP3 gain predicted from the DC sweep at the best code | at least 4.5 dB | 11.5 dB | 10.8 dB (ff_cold) |
 | The same, lowest of 30 mismatch samples at tt and at ss_cold | at least 4 dB | | 8.5 dB (ss_cold) |
-| Model's IF phase against the transistors' | at most 5 deg | @@PH_TT@@ | @@PH_WORST@@ |
-| Model's vector error | at most 6% | @@VE_TT@@ | @@VE_WORST@@ |
-| Model's output over source EMF against the transistors' | at most 0.5 dB | @@EMF_TT@@ | @@EMF_WORST@@ |
-| Model's in-band IIP3 against the transistors', auxiliary pair off | at most 1 dB | @@INB_ERR@@ | (tt only) |
+| Model's IF phase against the transistors' | at most 5 deg | 2.3 deg | 3.0 deg (ss_hot) |
+| Model's vector error | at most 6% | 4.1% | 5.4% (ss_hot) |
+| Model's output over source EMF against the transistors' | at most 0.5 dB | 0.07 dB | 0.12 dB (ss_hot) |
+| Model's in-band IIP3 against the transistors', auxiliary pair off | at most 1 dB | 0.50 dB | (tt only) |
 
 ### Auxiliary code
 
@@ -134,7 +134,12 @@ The model bench fits the model at each corner from block runs of the extracted c
 the model and the transistor channel on the stimulus of the channel bench and compares the IF
 output as a phasor.
 
-@@MODEL_TABLE@@
+| Corner | cg, transistors | cg, model | Gain from the EMF, transistors | model | Phase error | Vector error | LO delay, transistors | model | Noise, model (transistors) | Best code | In-band IIP3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 13.65 dB | 13.65 dB | 10.61 dB | 10.55 dB | +2.3 deg | 4.1% | 169 ps | 170 ps | 3.40 (3.40) nV/rtHz | 2 | +8.7 dBm |
+| ss_hot | 12.44 dB | 12.40 dB | 10.61 dB | 10.49 dB | +3.0 deg | 5.4% | 261 ps | 262 ps | 3.97 (3.98) nV/rtHz | 4 | +7.6 dBm |
+| ss_cold | 13.05 dB | 12.99 dB | 11.21 dB | 11.11 dB | +2.5 deg | 4.6% | 259 ps | 260 ps | 3.06 (3.06) nV/rtHz | 2 | +5.7 dBm |
+| ff_cold | 14.82 dB | 14.84 dB | 10.89 dB | 10.86 dB | +1.5 deg | 2.7% | 114 ps | 115 ps | 2.83 (2.83) nV/rtHz | 1 | +7.4 dBm |
 
 The model's LO path is four stages of a logistic and a lag, fitted to the rising and falling
 delays and edges of the LO buffer into the quad, so its LO phases meet the transistors' within
@@ -144,7 +149,7 @@ transconductor has a second pole fitted with the output pole in magnitude and ph
 The model bench's in-band IIP3 comes from tones 10 and 11 MHz above the LO at 10, 14 and 20 mV of
 EMF at the best code. A separate bench at tt (`model_inband`) runs the transistor channel and the
 model with tones 20 and 30 MHz above the LO at 10 and 20 mV a tone with the auxiliary pair off:
-@@INBAND_SENTENCE@@. At the best code no transistor intercept with a 3 dB/dB slope stands clear of
+the transistors give -2.5 dBm (slope 3.10 dB/dB, 20 dB over the floor) and the model -3.0 dBm, 0.50 dB apart. At the best code no transistor intercept with a 3 dB/dB slope stands clear of
 that bench's floor (design failures), and the best figure, +7.7 dBm at 30 and 40 mV a tone with a
 slope of 4.4 dB/dB, stays listed in `signoff/pending`. The in-band IIP3 that you should use for the
 channel is therefore the transistor figure at code 0 for the pair off, and the model's figure at
@@ -209,20 +214,20 @@ A static clock with clk_p high and clk_n low parks the mixer with one diagonal o
 
 ## Benches
 
-| Bench | Analysis | Run time at tt |
+| Bench | Analysis | Wall time at tt in the sign-off run |
 |---|---|---|
-| channel | transient, LO 2 GHz, RF 2.02 GHz, FFT of pins and output | 344 s |
-| channel_ac | the same with a capacitively coupled source | 335 s |
-| twotone | transients, codes 0 to 7 at 2 and 4 mV a tone in two decks, and a linear-network floor | 167 s |
-| bandwidth | AC, clock parked | 4.9 s |
-| noise | .noise, clock parked, and the five largest contributors | 5.3 s |
-| cmfb_loop | AC, Tian's two injections at the sink drains | 4.9 s |
-| startup | supply ramps of 1 us and 100 us | 10.5 s |
-| offset | ramp and settle, 30 mismatch samples | 21.6 s |
-| oppoint | ramp and settle, headroom of tails, pairs, sinks and the error amplifier | 4.9 s |
-| aux_dc | DC sweep of the baseband at every code, and 30 mismatch samples | 38.2 s |
-| model | block runs, fit, OpenVAF, model and transistor channel, phasor comparison, model two-tone and noise | @@T_MODEL@@ |
-| model_inband | at tt alone: block runs and fit, then transistor and model in-band two tones at code 0 | @@T_INBAND@@ |
+| channel | transient, LO 2 GHz, RF 2.02 GHz, FFT of pins and output | 1109 s |
+| channel_ac | the same with a capacitively coupled source | 693 s |
+| twotone | transients, codes 0 to 7 at 2 and 4 mV a tone in two decks, and a linear-network floor | 583 s |
+| bandwidth | AC, clock parked | 4 s |
+| noise | .noise, clock parked, and the five largest contributors | 4 s |
+| cmfb_loop | AC, Tian's two injections at the sink drains | 10 s |
+| startup | supply ramps of 1 us and 100 us | 9 s |
+| offset | ramp and settle, 30 mismatch samples | 82 s |
+| oppoint | ramp and settle, headroom of tails, pairs, sinks and the error amplifier | 6 s |
+| aux_dc | DC sweep of the baseband at every code, and 30 mismatch samples | 138 s |
+| model | block runs, fit, OpenVAF, model and transistor channel, phasor comparison, model two-tone and noise | 779 s |
+| model_inband | at tt alone: block runs and fit, then transistor and model in-band two tones at code 0 | 850 s |
 
 @@TIMES_TEXT@@
 
