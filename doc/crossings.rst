@@ -36,9 +36,13 @@ That file includes the sign-off configuration and adds the three corners, and it
 Results
 -------
 
-All figures below come from one ``make crossings`` run of 2026-12-23, on the design of the
-sign-off run named in the README, with ``ds_pairs`` extracted from its layout. The bandwidth, noise
-and operating-point benches use code 4, as in the sign-off run.
+The figures below come from ``make crossings`` of 2026-12-23 on the design as committed here,
+with ``ds_pairs``, ``mixer_quad`` and ``lo_buffer`` extracted from their layouts. The bandwidth,
+noise and operating-point benches use code 4, as in the sign-off run. In that run the channel
+bench did not finish at any crossing within its 30-minute limit, because it ran at the lowest
+priority beside the sign-off of the same design. It was run again on its own with
+``signoff sim benches/crossings.toml channel --corner ff_hot_low,ss_bcs,ff_wcs``, and its
+figures come from that run.
 
 .. list-table::
    :header-rows: 1
@@ -48,25 +52,29 @@ and operating-point benches use code 4, as in the sign-off run.
      - ss_bcs
      - ff_wcs
    * - Conversion gain (dB)
-     - 12.82
-     - 13.01
-     - 14.09
+     - @@X_CG_FHL@@
+     - @@X_CG_SSB@@
+     - @@X_CG_FFW@@
    * - Power (mW)
-     - 4.89
-     - 5.48
-     - 5.00
+     - @@X_PW_FHL@@
+     - @@X_PW_SSB@@
+     - @@X_PW_FFW@@
+   * - LO duty cycle and lowest crossing
+     - @@X_LO_FHL@@
+     - @@X_LO_SSB@@
+     - @@X_LO_FFW@@
    * - Bandwidth (MHz)
-     - 280
-     - 300
-     - 270
+     - 283
+     - 304
+     - 272
    * - OIP3 at the best code (dBV)
      - 8.7 (code 7)
-     - 23.8 (code 1)
-     - 19.2 (code 4)
+     - 24.1 (code 1)
+     - 19.1 (code 4)
    * - OIP3 gain over code 0 (dB)
      - 5.1
-     - 15.9
-     - 11.9
+     - 16.2
+     - 11.8
    * - Residual a3 at the best code
      - 20%
      - 2%
@@ -74,48 +82,62 @@ and operating-point benches use code 4, as in the sign-off run.
    * - OIP3 gain at the fixed code 2 (dB)
      - 1.9
      - 5.1
-     - 5.1
+     - 5.2
    * - OIP3 gain predicted from the DC sweep (dB)
-     - 5.2 (code 7)
-     - 13.3 (code 1)
-     - 12.5 (code 4)
+     - 5.2
+     - 13.4
+     - 12.4
    * - Lowest predicted OIP3 gain, 30 mismatch samples (dB)
      - 4.4
-     - 10.8
+     - 10.9
      - 10.6
+   * - IIP2 at the best code, worst and mean of 30 samples (dBm)
+     - 31.3, 45.2
+     - 37.3, 52.6
+     - 34.6, 47.1
    * - Noise at 1 MHz (nV/rtHz)
      - 3.78
-     - 3.45
-     - 3.38
+     - 3.44
+     - 3.37
    * - CMFB phase margin (deg)
-     - 87.8
-     - 88.4
-     - 86.7
+     - 87.7
+     - 88.3
+     - 86.6
    * - Main tail after both ramps (uA)
      - 2871
      - 2871
      - 2406
    * - Auxiliary Vsd less 4kT/q and 50 mV (V)
      - **-0.009**
-     - 0.145
+     - 0.146
      - 0.083
    * - Main tail Vds less Vdsat (V)
      - 0.139
      - 0.140
      - 0.249
+   * - CMFB sinks' Vds less Vdsat (V)
+     - 0.117
+     - 0.257
+     - 0.183
+   * - CMFB error pair's tail Vds less Vdsat (V)
+     - 0.169
+     - 0.152
+     - 0.297
+   * - CMFB sinks' share of the branch current
+     - 0.46
+     - 0.29
+     - 0.40
    * - Sink gate (V)
      - 0.397
      - 0.429
      - 0.364
    * - Error amplifier output device Vds less Vdsat (V)
-     - 0.101
-     - 0.250
-     - 0.192
+     - 0.103
+     - 0.251
+     - 0.193
 
-The OIP3 gain now holds at every crossing. At ff_hot_low the best code is the top one, and the
-residual a3 there is 20%, so that corner has little range left above it. The auxiliary pair's
-headroom misses its budget at ff_hot_low by 9 mV at code 4. A fourth design, with a vref clamp
-of 10/0.5 um, met it there (+13 mV) but cut the OIP3 gain to 4.1 dB and the lowest predicted
-mismatch sample to 3.3 dB in its own ``make crossings`` run, so the clamp stayed at 6/0.5 um. The
-headroom is listed in ``signoff/pending`` as ``crossing_ff_hot_low``, out of reach. The first cut's crossing run gave an OIP3 gain of 1.8 dB at ff_hot_low,
-and the three attempts that raised it are in ``doc/design_failures.rst``.
+Every binding row holds at the crossings, with the figures of the drawn cells within a few tenths
+of those that the release design gave. The auxiliary pair's headroom still misses its budget at
+ff_hot_low by 9 mV at code 4, and it stays listed in ``signoff/pending`` as
+``crossing_ff_hot_low``, out of reach after four recorded designs (design failures). The worst
+IIP2 sample misses the +40 dBm aim at every crossing, as it does at the sign-off corners.

@@ -688,19 +688,30 @@ def main():
 
     # in-band IIP3 at the best code, inside the DC sweep and clear of the floor
     runs = [tones(fresh(folder / tone_name(level), started), level) for level in TONE_LEVELS]
-    intercept = twotone.fit(runs)
-    swing = 2 * abs(runs[-1].fundamental_low) / abs(parameters[f"a1_{code}"])
-    report("tone_bb_peak_mv", 1e3 * swing)
-    if swing > sweep_half_range(folder):
-        fail(f"the two tones reach {1e3 * swing:.1f} mV at the baseband nodes, beyond the DC sweep that gave a3")
     floor = tones(fresh(folder / "model_tone_floor.raw", started), TONE_LEVELS[-1])
-    report("tone_floor_margin_db", trim.dbc(runs[-1]) - trim.dbc(floor))
-    if trim.dbc(runs[-1]) - trim.dbc(floor) < FLOOR_MARGIN_DB:
-        fail("the model's two-tone floor is within 20 dB of its third-order product")
+    refusal = judge_model_tones(runs, floor, parameters[f"a1_{code}"], sweep_half_range(folder))
+    if refusal:
+        # The stretch IIP3 alone is refused here, so the comparison rows above keep their figures.
+        print(f"iip3_dbm not printed: {refusal}", flush=True)
+    else:
+        report("iip3_dbm", iip3_dbm(twotone.fit(runs)))
+
+
+def judge_model_tones(runs, floor, linear, half_range):
+    """The reason to refuse the model's two-tone intercept, or None, with its checks printed."""
+    intercept = twotone.fit(runs)
+    swing = 2 * abs(runs[-1].fundamental_low) / abs(linear)
+    margin = trim.dbc(runs[-1]) - trim.dbc(floor)
+    report("tone_bb_peak_mv", 1e3 * swing)
+    report("tone_floor_margin_db", margin)
     report("iip3_slope", intercept.slope)
+    if swing > half_range:
+        return f"the two tones reach {1e3 * swing:.1f} mV at the baseband nodes, beyond the DC sweep that gave a3"
+    if margin < FLOOR_MARGIN_DB:
+        return f"the model's two-tone floor is only {margin:.1f} dB under its third-order product"
     if not intercept.slope_ok:
-        fail(f"the model's third-order slope is {intercept.slope:.2f} dB/dB, outside 3 +- 0.3")
-    report("iip3_dbm", iip3_dbm(intercept))
+        return f"the model's third-order slope is {intercept.slope:.2f} dB/dB, outside 3 +- 0.3"
+    return None
 
 
 def inband_model_decks(root, levels, code):

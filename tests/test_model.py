@@ -326,3 +326,32 @@ def test_compiled_lo_chain_matches_its_fit(tmp_path, chain):
     assert compiled == pytest.approx(predicted, abs=1e-12)
     assert edges == pytest.approx(model.edge_times(grid[grid >= 1e-9], wave[grid >= 1e-9], 1.2), abs=1e-12)
     assert compiled[0] > chain["tau_stage"] + chain["tau_rise"]
+
+
+# the model's own two tones
+
+def model_tones(level, cubic, floor=0.0):
+    fundamental = 3.5 * level
+    product = 0.75 * cubic * level ** 3 + floor
+    return twotone.Tones(level, fundamental, fundamental, product, product)
+
+
+@pytest.mark.parametrize("case, expected", [("clean", None), ("floor", "floor"), ("slope", "slope"), ("swing", "DC sweep")])
+def test_model_tones_refuse_each_failed_check(case, expected):
+    print(f"model two tones, {case}")
+    levels = model.TONE_LEVELS
+    cubic = -2.0
+    runs = [model_tones(level, cubic) for level in levels]
+    floor = model_tones(levels[-1], 0.0, floor=1e-12)
+    half_range = 0.04
+    if case == "floor":
+        floor = model_tones(levels[-1], 0.0, floor=0.3 * runs[-1].im3_high)
+    if case == "slope":
+        runs = [model_tones(level, cubic * level / levels[0]) for level in levels]
+    if case == "swing":
+        half_range = 0.01
+    refusal = model.judge_model_tones(runs, floor, 3.5, half_range)
+    if expected is None:
+        assert refusal is None
+    else:
+        assert expected in refusal
