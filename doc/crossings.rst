@@ -36,7 +36,8 @@ That file includes the sign-off configuration and adds the three corners, and it
 Results
 -------
 
-The figures below come from ``make crossings`` of 2026-12-23 on the design as committed here,
+The figures below come from ``make crossings`` of 2026-12-23 on the design of the sign-off run named
+in the README (the model's stretch-IIP3 refusal came after it and touches no bench of this table),
 with ``ds_pairs``, ``mixer_quad`` and ``lo_buffer`` extracted from their layouts. The bandwidth,
 noise and operating-point benches use code 4, as in the sign-off run. In that run the channel
 bench did not finish at any crossing within its 30-minute limit, because it ran at the lowest
@@ -52,17 +53,17 @@ figures come from that run.
      - ss_bcs
      - ff_wcs
    * - Conversion gain (dB)
-     - @@X_CG_FHL@@
-     - @@X_CG_SSB@@
-     - @@X_CG_FFW@@
+     - 12.89
+     - 13.09
+     - 14.16
    * - Power (mW)
-     - @@X_PW_FHL@@
-     - @@X_PW_SSB@@
-     - @@X_PW_FFW@@
+     - 4.78
+     - 5.39
+     - 4.86
    * - LO duty cycle and lowest crossing
-     - @@X_LO_FHL@@
-     - @@X_LO_SSB@@
-     - @@X_LO_FFW@@
+     - 48.6%, 0.41 VDD
+     - 48.8%, 0.43 VDD
+     - 49.1%, 0.43 VDD
    * - Bandwidth (MHz)
      - 283
      - 304

@@ -305,3 +305,12 @@ the pins-to-baseband gain of the channel bench now reads +0.38 dB at ff_cold, -0
 -0.67 dB at ss_cold (the baseband nodes of the sign-off run's channel records), so ff_cold sits
 0.38 dB over the mixer's budget of 0 to -2 dB. No row depends on it, and the conversion gain at
 ff_cold is 14.82 dB against 14.74 dB before.
+
+Model fault lost to the model's own stretch figure
+--------------------------------------------------
+In the clean-clone sign-off run the fault ``lo_extra_inverter`` was not counted as caught. At
+ss_hot under the fault the model's best code changed, its two-tone product stood only 9.6 dB over
+its floor, and the model bench exited on that check after it had printed a gain error of 12.9 dB,
+so ``model_cg`` had no value there. A check on the stretch IIP3 had been allowed to void the
+bench's comparison rows. The bench now prints the reason and leaves out ``iip3_dbm`` alone when
+the model's tones fail a check, and a stretch row that is not measured is reported as such.

@@ -308,7 +308,11 @@ schematic. "Crossing run" is ``make crossings`` on the release design, whose fig
        ``lo_buffer``. A second fault adds an inverter pair on both LO lines between the buffer and
        the quad, which the LO block run does not see.
      - Faults ``lo_extra_inverter`` (``model_cg``) and ``lo_delay_pair`` (``model_phase``).
-     - Sign-off run: @@S4_RESULT@@
+     - Sign-off run: ``lo_delay_pair`` failed ``model_phase`` at every corner
+       with 27 to 64 deg while ``model_cg`` read 0.03 to 0.08 dB. Under ``lo_extra_inverter``
+       the gain error read 12.9 to 22.3 dB, but the ss_hot run exited on the model's stretch
+       IIP3 check, so the run counted that fault as not caught. The model bench now refuses that
+       stretch figure alone.
    * - S5
      - ``cout`` subtracted a load typed into the script, the best code's a3 came from two tones
        and the others from the DC sweep, and two tests only inverted their own construction.

@@ -29,7 +29,7 @@ simulations. `doc/datasheet.rst` is the page to read before you choose the IP.
 Every figure in this section comes from the sign-off run of the design as committed here, made by
 `.ci/run` on a clean clone on 2026-12-23 (`signoff run` on every configuration in `signoff/`), at
 the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V,
--40 C; ff_cold: 1.32 V, -40 C). Its last lines were @@VERDICTS@@. The source of a figure is
+-40 C; ff_cold: 1.32 V, -40 C). Its last lines were `SIGNOFF PASS` for `ds_pairs`, `mixer_quad` and `lo_buffer`, and `SIGNOFF FAIL` for `joids`, with all 23 rows of its specification check met and 2 of its 3 planted faults caught. Under `lo_extra_inverter` the model bench at ss_hot refused its own stretch IIP3 (its two-tone product stood only 9.6 dB over its floor) and exited, so `model_cg` there had no value and the fault counted as not caught, although every corner printed 12.9 to 22.3 dB of gain error. The model bench now refuses only that stretch figure and keeps its comparison figures. That change came after this run, and no clean-clone run of it has finished yet, so this design is not signed off. The source of a figure is
 "extracted" where `ds_pairs`, `mixer_quad` and `lo_buffer` come from their layouts and the rest
 from schematics, and "model" where it comes from the Verilog-A model fitted at that corner.
 
@@ -229,7 +229,15 @@ A static clock with clk_p high and clk_n low parks the mixer with one diagonal o
 | model | block runs, fit, OpenVAF, model and transistor channel, phasor comparison, model two-tone and noise | 779 s |
 | model_inband | at tt alone: block runs and fit, then transistor and model in-band two tones at code 0 | 850 s |
 
-@@TIMES_TEXT@@
+Wall times are from the clean-clone sign-off run, in which every bench and corner ran side by
+side on 8 cores, so a bench run alone is faster. Magic extracts each finger of a drawn cell as a
+device, and the drawn `mixer_quad` (16 fingers) and `lo_buffer` (36) add 52 devices to the 212 of
+`ds_pairs`. The whole `.ci/run` took 71 min, 41 min over the 30-minute aim: the channel's
+specification check took 41 min and its planted faults 29 min. The time goes to the transistor
+channel transient, which runs in `channel`, `channel_ac` and `model` at every corner and again in
+the model bench of each of the two LO faults at every corner, and to the three tight-tolerance
+in-band transients at tt. The model bench's transconductor tones were cut to a sixth of their
+record; the channel transients have not been shortened yet.
 
 ## Layout
 
