@@ -29,7 +29,7 @@ simulations. `doc/datasheet.rst` is the page to read before you choose the IP.
 Every figure in this section comes from the sign-off run of the design as committed here, made by
 `.ci/run` on a clean clone on 2026-12-23 (`signoff run` on every configuration in `signoff/`), at
 the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V,
--40 C; ff_cold: 1.32 V, -40 C). Its last lines were `SIGNOFF PASS` for `ds_pairs`, `mixer_quad` and `lo_buffer`, and `SIGNOFF FAIL` for `joids`, with all 23 rows of its specification check met and 2 of its 3 planted faults caught. Under `lo_extra_inverter` the model bench at ss_hot refused its own stretch IIP3 (its two-tone product stood only 9.6 dB over its floor) and exited, so `model_cg` there had no value and the fault counted as not caught, although every corner printed 12.9 to 22.3 dB of gain error. The model bench now refuses only that stretch figure and keeps its comparison figures. That change came after this run, and no clean-clone run of it has finished yet, so this design is not signed off. The source of a figure is
+-40 C; ff_cold: 1.32 V, -40 C). Its last lines were `SIGNOFF PASS` for `ds_pairs`, `mixer_quad` and `lo_buffer`, and `SIGNOFF FAIL` for `joids`, with all 23 rows of its specification check met and 2 of its 3 planted faults caught. Under `lo_extra_inverter` the model bench at ss_hot refused its own stretch IIP3 (its two-tone product stood only 9.6 dB over its floor) and exited, so `model_cg` there had no value and the fault counted as not caught, although every corner printed 12.9 to 22.3 dB of gain error. The model bench now refuses only that stretch figure and keeps its comparison figures. That change came after this run. The model bench at ss_hot on a copy with that fault applied (`signoff sim signoff/joids.toml model --corner ss_hot`) then printed a `model_cg` of 12.9 dB against at most 0.5 dB, with the stretch IIP3 refused, but no clean-clone run of the whole sign-off has finished on this design, so it is not signed off. The source of a figure is
 "extracted" where `ds_pairs`, `mixer_quad` and `lo_buffer` come from their layouts and the rest
 from schematics, and "model" where it comes from the Verilog-A model fitted at that corner.
 
