@@ -8,7 +8,7 @@ XN1 p1 clk_p vss vss sg13_lv_nmos w=0.5u l=0.13u       $ P/N 2 for a mid-rail tr
 XP2 p2 p1 vdd vdd sg13_lv_pmos w=3u l=0.13u            $ taper 3
 XN2 p2 p1 vss vss sg13_lv_nmos w=1.5u l=0.13u          $ taper 3
 XP3 p3 p2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2      $ taper 3.3, drives the last stage gate
-XN3 p3 p2 vss vss sg13_lv_nmos w=4u l=0.13u            $ under-sized on purpose, crossing 0.42-0.47 VDD so diagonals never overlap
+XN3 p3 p2 vss vss sg13_lv_nmos w=4u l=0.13u            $ under-sized on purpose, crossing 0.41-0.44 VDD in the channel bench, extracted, so diagonals never overlap
 XP4 lo_p p3 vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6    $ rise 43 ps tt, 61 ps ss_hot in the channel bench, extracted
 XN4 lo_p p3 vss vss sg13_lv_nmos w=15u l=0.13u ng=3    $ fall 34 ps tt, 50 ps ss_hot in the channel bench, extracted
 
