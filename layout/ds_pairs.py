@@ -5,12 +5,15 @@ import os
 import pya
 
 # Device sizes
-FINGER_W = 10.0
+# Keep fingers at 13 um or less. Above about 12 um the kit's PSP model raises the PMOS
+# threshold with finger width, by 84 mV at 26 um (L = 0.65 um) and 130 mV at 25 um (L = 0.13 um).
+MAIN_W = 13.0
 MAIN_L = 0.65
-MAIN_FINGERS = 78
+MAIN_FINGERS = 60
 MAIN_UNITS = 6
+AUX_W = 12.5
 AUX_L = 0.13
-AUX_FINGERS = 30
+AUX_FINGERS = 24
 AUX_UNITS = 2
 DUMMY_FINGERS = 2
 
@@ -18,21 +21,22 @@ DUMMY_FINGERS = 2
 UNIT_GAP = 0.5
 RING_GAP = 1.0
 RING_WIDTH = 1.0
-TRACK_SPAN = (0.2, 9.8)
-GATE_BUSES = {"in_n": (11.0, 12.0), "in_p": (12.4, 13.4)}
+# All units sit on y = 0, so the shorter auxiliary fingers set the track span.
+TRACK_SPAN = (0.2, AUX_W - 0.2)
+GATE_BUSES = {"in_n": (MAIN_W + 1.0, MAIN_W + 2.0), "in_p": (MAIN_W + 2.4, MAIN_W + 3.4)}
 CUT = 0.19
 CUT_PITCH = 0.48
 CONTACT = 0.16
 CONTACT_PITCH = 0.36
 OUTPUT = "build/gds/ds_pairs.gds"
 
-# Gate, drain, source, length and fingers of each unit kind
+# Gate, drain, source, finger width, length and fingers of each unit kind
 KINDS = {
-    "A": ("in_p", "out_n", "tail_main", MAIN_L, MAIN_FINGERS // MAIN_UNITS),
-    "B": ("in_n", "out_p", "tail_main", MAIN_L, MAIN_FINGERS // MAIN_UNITS),
-    "C": ("in_p", "out_p", "tail_aux", AUX_L, AUX_FINGERS // AUX_UNITS),
-    "D": ("in_n", "out_n", "tail_aux", AUX_L, AUX_FINGERS // AUX_UNITS),
-    "X": ("vdd", "vdd", "vdd", MAIN_L, DUMMY_FINGERS),
+    "A": ("in_p", "out_n", "tail_main", MAIN_W, MAIN_L, MAIN_FINGERS // MAIN_UNITS),
+    "B": ("in_n", "out_p", "tail_main", MAIN_W, MAIN_L, MAIN_FINGERS // MAIN_UNITS),
+    "C": ("in_p", "out_p", "tail_aux", AUX_W, AUX_L, AUX_FINGERS // AUX_UNITS),
+    "D": ("in_n", "out_n", "tail_aux", AUX_W, AUX_L, AUX_FINGERS // AUX_UNITS),
+    "X": ("vdd", "vdd", "vdd", MAIN_W, MAIN_L, DUMMY_FINGERS),
 }
 
 # Source and drain tracks over the devices, bottom to top, with their widths
@@ -96,8 +100,8 @@ print("ds_pairs: row " + " ".join(kind for kind, _ in row))
 
 # Make one PCell for each unit kind
 cells = {}
-for kind, (_, _, _, length, fingers) in KINDS.items():
-    params = {"w": size(FINGER_W * fingers), "l": size(length), "ng": str(fingers)}
+for kind, (_, _, _, width, length, fingers) in KINDS.items():
+    params = {"w": size(width * fingers), "l": size(length), "ng": str(fingers)}
     cells[kind] = layout.create_cell("pmos", "SG13_dev", params)
 
 # Spread the tracks evenly over the fingers
@@ -114,7 +118,7 @@ ring_top = plate_top + RING_GAP
 # Place the units and wire each one
 x = 0.0
 for kind, mirrored in row:
-    gate, drain, source, _, _ = KINDS[kind]
+    gate, drain, source, _, _, _ = KINDS[kind]
     cell = cells[kind]
     activ = cell.dbbox_per_layer(ACTIV)
     if mirrored:
