@@ -123,7 +123,7 @@ simulates the extracted core, whose own wiring replaces them, so they were remov
 
 Extracted core slowed the transients
 ------------------------------------
-Magic extracts each of the 212 fingers of ``ds_pairs`` as a device, so a channel transient at tt
+Magic extracts each of the 220 fingers that ``ds_pairs`` then had as a device, so a channel transient at tt
 takes about five minutes where the schematic took one (``signoff sim signoff/joids.toml channel
 --corner tt``, timed on both). The two-tone search now runs its codes in
 two single-threaded decks at once, which halves its time at each corner.
@@ -314,3 +314,15 @@ its floor, and the model bench exited on that check after it had printed a gain 
 so ``model_cg`` had no value there. A check on the stretch IIP3 had been allowed to void the
 bench's comparison rows. The bench now prints the reason and leaves out ``iip3_dbm`` alone when
 the model's tones fail a check, and a stretch row that is not measured is reported as such.
+
+Wide fingers raised the main pair's threshold
+---------------------------------------------
+To cut the extracted device count, ``ds_pairs`` was redrawn with main fingers of 26 um and
+auxiliary fingers of 25 um (88 devices in place of 220). It passed DRC, LVS and its gm row in
+``signoff run signoff/ds_pairs.toml``, but the kit's PSP model raises the PMOS threshold with the
+width of a finger above about 12 um, by 84 mV at 26 um and L = 0.65 um and by 130 mV at 25 um and
+L = 0.13 um. The main pair's sources rose with it, and ``signoff sim signoff/joids.toml oppoint``
+on that drawing left the main tail 5 mV over its Vdsat at ss_hot, against 85 mV before. It also
+moved the best code at tt from 2 to 1. The fingers are now 13 um (main) and 12.5 um (auxiliary),
+where the threshold moves by under 1 mV, which gives 172 devices, and the layout script keeps
+every finger at 13 um or less.
