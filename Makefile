@@ -13,7 +13,7 @@ CORNER ?= tt
 RUN ?= build/signoff/joids
 NOISE_RUN ?= $(RUN)
 
-.PHONY: all deps layout model snapshot datasheet check test signoff release pending channel sim crossings clean
+.PHONY: all deps layout model snapshot datasheet check test signoff release pending channel sim crossings convergence clean
 
 all: layout model
 	$(PYTHON) -m compileall -q measurement tests
@@ -71,6 +71,13 @@ sim: deps layout model
 crossings: deps layout model
 	$(SIGNOFF) sim benches/crossings.toml oppoint startup cmfb_loop bandwidth twotone channel noise aux_dc \
 		--corner ff_hot_low,ss_bcs,ff_wcs -j 8
+
+# record and step study of the long transients, outside CI
+STUDY_RUN := build/signoff/joids.sim.channel+channel_ac+twotone
+
+convergence: deps layout model
+	$(SIGNOFF) sim $(CONFIG) channel channel_ac twotone --corner tt,ss_hot,ss_cold,ff_cold -j 4
+	$(PYTHON) -m measurement.convergence $(STUDY_RUN)/spec/*/*/ -j 8
 
 clean:
 	rm -rf build

@@ -52,7 +52,9 @@ echo "out_cm_v = $&out_cm"
 echo "idle_ma = $&supply_ma"
 
 * run the converter and hand the record to the FFT
-tran 2p 130n 0 2p
+* Keep the 2 ps step. A coarser one moves the LO edges, and the IF phase with them, by more
+* than the model's phase and vector rows can spare.
+tran 2p 60n 0 2p
 write channel.raw v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(xdut.bb_p) v(xdut.bb_n) v(out_p) v(out_n) v(xdut.lo_p) v(xdut.lo_n) v(clk_p) v(clk_n) i(vdd)
 .endc
 .end

@@ -10,8 +10,11 @@ from .bench import corner_vdd, guarded, report, run_folder
 RF = 2.02e9
 IF = 20e6
 LO = 2e9
-START = 30e-9
-LENGTH = 100e-9
+# Settle 10 ns and take one IF period, which holds whole cycles of the LO, the RF tone and 2xLO.
+# The output settles within 5 ns, and a longer record moved no figure (see Bench settings).
+START = 10e-9
+LENGTH = 50e-9
+WINDOW = (START, LENGTH)
 SAMPLES = 2 ** 16
 SOURCE_OHM = 50.0
 
@@ -31,32 +34,31 @@ def lo_phases(time, lo_p, lo_n, supply, start, length, step=0.5e-12):
     return duty, float(levels.min()), float(levels.max())
 
 
-def phasor(plot, signal, frequency):
-    return spectrum.phasors(plot["time"], signal, START, LENGTH, [frequency], samples=SAMPLES)[0]
+def phasor(plot, signal, frequency, window=WINDOW):
+    return spectrum.phasors(plot["time"], signal, *window, [frequency], samples=SAMPLES)[0]
 
 
-def conversion_gain(plot):
+def conversion_gain(plot, window=WINDOW):
     """Pin amplitude at RF, output amplitude at IF, and their ratio in dB."""
-    time = plot["time"]
-    pin = spectrum.amplitude(time, plot["v(rf_p)"] - plot["v(rf_n)"], START, LENGTH, RF, samples=SAMPLES)
-    baseband = spectrum.amplitude(time, plot["v(out_p)"] - plot["v(out_n)"], START, LENGTH, IF, samples=SAMPLES)
+    pin = abs(phasor(plot, plot["v(rf_p)"] - plot["v(rf_n)"], RF, window))
+    baseband = abs(phasor(plot, plot["v(out_p)"] - plot["v(out_n)"], IF, window))
     return pin, baseband, 20 * np.log10(baseband / pin)
 
 
-def output_phasor(plot):
+def output_phasor(plot, window=WINDOW):
     """Differential output phasor at IF, cosine reference at the window start."""
-    return phasor(plot, plot["v(out_p)"] - plot["v(out_n)"], IF)
+    return phasor(plot, plot["v(out_p)"] - plot["v(out_n)"], IF, window)
 
 
-def source_emf(plot):
+def source_emf(plot, window=WINDOW):
     """Differential source EMF phasor at RF."""
-    return phasor(plot, plot["v(rf_src_p)"] - plot["v(rf_src_n)"], RF)
+    return phasor(plot, plot["v(rf_src_p)"] - plot["v(rf_src_n)"], RF, window)
 
 
-def input_match(plot):
+def input_match(plot, window=WINDOW):
     """Differential input impedance of the pins at RF and S11 against the 2 x 50 ohm source."""
-    pins = phasor(plot, plot["v(rf_p)"] - plot["v(rf_n)"], RF)
-    current = (source_emf(plot) - pins) / (2 * SOURCE_OHM)
+    pins = phasor(plot, plot["v(rf_p)"] - plot["v(rf_n)"], RF, window)
+    current = (source_emf(plot, window) - pins) / (2 * SOURCE_OHM)
     if abs(current) == 0:
         raise ValueError("no RF current flows into the pins")
     impedance = pins / current
@@ -67,14 +69,14 @@ def dbm(peak, resistance):
     return 10 * np.log10(max(abs(peak), 1e-30) ** 2 / (2 * resistance) / 1e-3)
 
 
-def lo_emission(plot):
+def lo_emission(plot, window=WINDOW):
     """LO and 2xLO at the pins in dBm, differential into the 2 x 50 ohm source and common mode into one 50 ohm pin."""
     differential = plot["v(rf_p)"] - plot["v(rf_n)"]
     common = 0.5 * (plot["v(rf_p)"] + plot["v(rf_n)"])
     levels = {}
     for name, frequency in (("lo", LO), ("lo2", 2 * LO)):
-        levels[f"{name}_dm_dbm"] = dbm(phasor(plot, differential, frequency), 2 * SOURCE_OHM)
-        levels[f"{name}_cm_dbm"] = dbm(phasor(plot, common, frequency), SOURCE_OHM)
+        levels[f"{name}_dm_dbm"] = dbm(phasor(plot, differential, frequency, window), 2 * SOURCE_OHM)
+        levels[f"{name}_cm_dbm"] = dbm(phasor(plot, common, frequency, window), SOURCE_OHM)
     return levels
 
 

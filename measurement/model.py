@@ -37,7 +37,7 @@ GM_TONES = Path("benches/model_gm_tones.sp")
 CIRCUITS = ("circuits/transconductor.sp", "circuits/joids_i.sp")
 
 # channel stimulus, as in the channel bench
-CHANNEL_TRAN = "tran 2p 130n 0 2p"
+CHANNEL_TRAN = "tran 2p 60n 0 2p"
 
 # block runs
 SWITCH_STEPS = 100

@@ -12,7 +12,9 @@ from .bench import fail, guarded, report, run_folder
 from .decks import bench_body, fresh, simulate, write_spiceinit
 
 LOW, HIGH = 10e6, 11e6
-START, LENGTH = 200e-9, 1e-6
+# Settle 100 ns and take one period of the 1 MHz spacing at a 0.5 ns step. Against 200 ns at
+# 0.2 ns this moved the OIP3 gain by 0.13 dB at most (see Bench settings).
+START, LENGTH = 100e-9, 1e-6
 AMPLITUDES = (2e-3, 4e-3)
 CODES = range(8)
 FLOOR_MARGIN_DB = 20.0
@@ -20,7 +22,7 @@ PARALLEL_DECKS = 2
 
 BENCH = Path("benches/twotone.sp")
 FLOOR_BENCH = Path("benches/twotone_floor.sp")
-TRAN = f"tran 0.1n {START + LENGTH:.6g} 0 0.2n"
+TRAN = f"tran 0.1n {START + LENGTH:.6g} 0 0.5n"
 
 # Keep equal to the best code at tt. The product's code is static, so the gain that this code
 # gives at the other corners is the one the channel keeps over temperature.

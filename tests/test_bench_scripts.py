@@ -458,3 +458,41 @@ def test_code_zero_bad_slope_fails():
     print("code 0 with a bad slope cannot be the reference")
     with pytest.raises(twotone.FitError, match="code 0"):
         trim.gains(intercepts_of([-20.0] * 8, slopes={0: 3.6}), 4)
+
+
+# record and step study
+
+STUDY_DECK = """JOIDS channel
+.include cells.spice
+VDD vdd 0 1.2
+.control
+tran 2p 60n 0 2p
+write channel.raw v(out_p) v(out_n)
+.endc
+.end
+"""
+
+
+def test_study_variant_swaps_tran_and_raw(tmp_path):
+    print("study deck gets the setting's tran line, its own raw file and an absolute include")
+    from measurement import convergence
+    deck = convergence.variant(STUDY_DECK, tmp_path, "60n_4p", "tran 4p 60n 0 4p")
+    lines = deck.splitlines()
+    assert "tran 4p 60n 0 4p" in lines and "tran 2p 60n 0 2p" not in lines
+    assert "write 60n_4p_channel.raw v(out_p) v(out_n)" in lines
+    assert f".include {(tmp_path / 'cells.spice').resolve()}" in lines
+
+
+@pytest.mark.parametrize("damage", ["tran 2p 60n 0 2p\n", "write channel.raw v(out_p) v(out_n)\n"])
+def test_study_variant_refuses_unpaired_runs(tmp_path, damage):
+    print(f"study deck without '{damage.strip()}' is refused")
+    from measurement import convergence
+    with pytest.raises(ValueError, match="tran"):
+        convergence.variant(STUDY_DECK.replace(damage, ""), tmp_path, "60n_4p", "tran 4p 60n 0 4p")
+
+
+def test_study_refuses_unknown_folder(tmp_path):
+    print("a folder with no bench deck is refused")
+    from measurement import convergence
+    with pytest.raises(ValueError, match="neither"):
+        convergence.kind(tmp_path)
