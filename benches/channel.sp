@@ -31,6 +31,10 @@ XDUT rf_p rf_n vcm clk_p clk_n aux0 aux1 aux2 out_p out_n vdd 0 joids_i
 CLP out_p 0 0.5p
 CLN out_n 0 0.5p
 
+* Guess the baseband nodes near vcm. An LO buffer whose phases park together leaves them
+* floating at DC, and the transient's operating point then failed at ff_cold.
+.nodeset v(xdut.bb_p)=0.25 v(xdut.bb_n)=0.25
+
 .options method=gear reltol=1e-4
 .control
 set filetype=binary

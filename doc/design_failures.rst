@@ -326,3 +326,15 @@ on that drawing left the main tail 5 mV over its Vdsat at ss_hot, against 85 mV 
 moved the best code at tt from 2 to 1. The fingers are now 13 um (main) and 12.5 um (auxiliary),
 where the threshold moves by under 1 mV, which gives 172 devices, and the layout script keeps
 every finger at 13 um or less.
+
+Model fault lost to a floating baseband at ff_cold
+--------------------------------------------------
+In the clean-clone ``.ci/run`` of the redrawn ``ds_pairs`` the fault ``lo_extra_inverter`` was not
+counted as caught, because the model bench's transistor channel stopped at ff_cold. Under the
+fault the parked clock at the start of the run holds both LO phases low, so no switch conducts and
+the baseband nodes have no DC path. The first operating point put them at 0.95 V with the main pair
+off, and the transient's operating point then failed with "timestep too small". The channel bench
+now gives the baseband nodes a nodeset of 0.25 V, and the model bench drops nodesets from the
+model's copy of the deck, which has no such nodes. On a copy with the fault applied,
+``signoff sim signoff/joids.toml model --corner ff_cold`` then printed a ``model_cg`` of 22.0 dB,
+and the clean model bench at tt printed the same figures as before the change.

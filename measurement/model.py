@@ -317,7 +317,9 @@ def swap_in_model(body, bench, card=CARD):
         first = words[0].lower() if words else ""
         if first == ".control":
             inside = True
-        if not inside and not (first == ".include" and any(words[1].endswith(name) for name in CIRCUITS)):
+        # The model has none of the transistor channel's inner nodes, so nodesets on them go too.
+        dropped = first == ".nodeset" or (first == ".include" and any(words[1].endswith(name) for name in CIRCUITS))
+        if not inside and not dropped:
             if first == "xdut":
                 if words[-1] != MODULE:
                     fail(f"{bench}: XDUT is a {words[-1]}, not the channel {MODULE}")

@@ -196,9 +196,10 @@ def test_cubic_from_tones_refers_to_baseband(scale):
 # deck handling
 
 def test_model_replaces_the_channel_instance():
-    print("the model takes the place of XDUT and the control block goes")
+    print("the model takes the place of XDUT, and the control block and the inner nodesets go")
     body = [".include /x/circuits/joids_i.sp", "VDD vdd 0 1.2",
             "XDUT rf_p rf_n vcm clk_p clk_n aux0 aux1 aux2 out_p out_n vdd 0 joids_i",
+            ".nodeset v(xdut.bb_p)=0.25 v(xdut.bb_n)=0.25",
             ".control", "echo $&v(xdut.vref)", ".endc"]
     lines = model.swap_in_model(body, "bench.sp")
     assert lines == ["VDD vdd 0 1.2", f"NDUT rf_p rf_n vcm clk_p clk_n aux0 aux1 aux2 out_p out_n vdd 0 {model.CARD}"]
