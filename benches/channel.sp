@@ -38,7 +38,7 @@ CLN out_n 0 0.5p
 .options method=gear reltol=1e-4
 .control
 set filetype=binary
-save v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(xdut.bb_p) v(xdut.bb_n) v(out_p) v(out_n) v(vcm) v(xdut.vref) v(xdut.lo_p) v(xdut.lo_n) v(clk_p) v(clk_n) i(vdd)
+save v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(out_p) v(out_n) v(vcm) v(xdut.vref) v(xdut.lo_p) v(xdut.lo_n) v(clk_p) v(clk_n) i(vdd)
 
 * find vcm without the source, then with it
 alter rtap = 1e12
@@ -59,6 +59,6 @@ echo "idle_ma = $&supply_ma"
 * Keep the 2 ps step. A coarser one moves the LO edges, and the IF phase with them, by more
 * than the model's phase and vector rows can spare.
 tran 2p 60n 0 2p
-write channel.raw v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(xdut.bb_p) v(xdut.bb_n) v(out_p) v(out_n) v(xdut.lo_p) v(xdut.lo_n) v(clk_p) v(clk_n) i(vdd)
+write channel.raw v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(out_p) v(out_n) v(xdut.lo_p) v(xdut.lo_n) v(clk_p) v(clk_n) i(vdd)
 .endc
 .end

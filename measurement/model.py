@@ -58,10 +58,10 @@ NOISE_CHECK = 1e6
 CHANNEL_CODE = 4
 
 # transconductor two tones for every code's a3
-# Tones 10 MHz apart give whole periods in a 100 ns record, a sixth of the code search's 1.2 us,
-# because the block has no LO and settles within its output pole.
+# Tones 10 MHz apart give whole periods in a 100 ns window. The block has no LO and settles
+# within 50 ns, and a coarser step than 0.1 ns moved the a3 beside its zero (see Bench settings).
 BLOCK_LOW, BLOCK_HIGH = 20e6, 30e6
-BLOCK_START, BLOCK_LENGTH = 100e-9, 100e-9
+BLOCK_START, BLOCK_LENGTH = 50e-9, 100e-9
 BLOCK_TRAN = f"tran 0.1n {BLOCK_START + BLOCK_LENGTH:.6g} 0 0.1n"
 
 # in-band two-tone test through the model

@@ -494,5 +494,5 @@ def test_study_variant_refuses_unpaired_runs(tmp_path, damage):
 def test_study_refuses_unknown_folder(tmp_path):
     print("a folder with no bench deck is refused")
     from measurement import convergence
-    with pytest.raises(ValueError, match="neither"):
-        convergence.kind(tmp_path)
+    with pytest.raises(ValueError, match="holds no channel deck"):
+        convergence.studies(tmp_path)
