@@ -21,20 +21,30 @@ the finest step.
      - ``twotone``, every code and its floor
      - ``tran 0.1n 1.1u 0 0.5n``
      - 100 ns to 1.1 us, one period of the 1 MHz tone spacing
+   * - Transconductor tones, every code
+     - ``model`` and ``model_inband`` (block runs)
+     - ``tran 0.1n 150n 0 0.1n``
+     - 50 to 150 ns, one period of the 10 MHz spacing
+   * - Model's in-band tones
+     - ``model``
+     - ``tran 5p 1.2u 0 5p``
+     - 200 ns to 1.2 us, one period of the 1 MHz spacing
+   * - Transistor in-band tones
+     - ``model_inband``
+     - ``tran 2p 130n 0 2p``
+     - 30 to 130 ns, one period of the 10 MHz spacing
 
 A window must hold whole cycles of every tone that it measures, so the channel's 50 ns window
 (20 MHz IF, 2 GHz LO, 2.02 GHz RF and 4 GHz) and the code search's 1 us window (10 and 11 MHz)
-are the shortest ones. Only the settling and the step were free.
-
-The in-band two-tone bench (``model_inband``, at tt alone) keeps ``tran 2p 130n 0 2p`` and was not
-studied. Its floor is set by the drift of ``vcm`` over the record, and in the sign-off run of
-2026-12-23 the product at 10 mV a tone stood only about 20 dB over it, which is the bench's own
-limit (see Design failures, transistor in-band intercept at the best code).
+are the shortest ones. Only the settling and the step were free. The model's and the
+transistors' in-band tones kept their settings, because the study found nothing shorter that
+held their figures. The model bench's other block runs (switch sweep, LO, AC and noise, DC sweep)
+take under 10 s each and were not studied.
 
 Study
 -----
 
-The study ran on this design on 2026-12-24. ``signoff sim signoff/joids.toml channel channel_ac
+The study of the channel and the code search ran on this design on 2026-12-24. ``signoff sim signoff/joids.toml channel channel_ac
 --corner tt,ss_hot,ss_cold,ff_cold -j 8`` and ``signoff sim signoff/joids.toml twotone`` at the
 same corners wrote the decks, and ``python3 -m measurement.convergence`` reran each deck with every
 tran line below, 8 runs at a time, one thread each. ``make convergence`` repeats both steps. The
@@ -65,7 +75,7 @@ Channel (``channel`` at the four corners, reference ``tran 2p 130n 0 2p`` from 8
      - 0.0049 dB
      - 0.012 dB
    * - IF phase against the EMF (model rows)
-     - 0.034 deg
+     - 0.032 deg
      - 0.0019 deg
      - 0.075 deg
      - 0.19 deg
@@ -91,8 +101,8 @@ Channel (``channel`` at the four corners, reference ``tran 2p 130n 0 2p`` from 8
 
 The reference took 222 to 243 s. The IF phase is the tightest figure. A step above 2 ps moves the
 LO edges at the quad by a fraction of a picosecond, and the IF phase follows them at 0.72 deg a
-picosecond. The model's vector error row has 0.6% of margin at ss_hot, and a tenth of it is
-0.034 deg of phase, which only the 2 ps step keeps. Settling from 5 ns in place of 10 ns moved the
+picosecond. The model's vector error row has 0.56% of margin at ss_hot, and a tenth of it is
+0.032 deg of phase, which only the 2 ps step keeps. Settling from 5 ns in place of 10 ns moved the
 phase by 0.009 deg at ss_hot, so the window starts at 10 ns. The LO common mode at the pins
 (-85 to -90 dBm, printed only) moved by up to 0.26 dB with the window's start. The
 capacitively coupled source of ``channel_ac`` moved its gain by 0.0004 dB at most at the chosen
@@ -137,3 +147,56 @@ Code search (``twotone`` at the four corners, reference ``tran 0.1n 1.2u 0 0.2n`
 The slope's margin is that of the best code at tt (3.17 against 3.3). Every change of a slope in
 the chosen setting was under 0.003, except at ss_hot, where the best code's slope moved from 3.16
 toward 3.0. The best code's OIP3 moved by 0.13 dB at most, against a tenth of its margin of 1.2 dB.
+The floor run is a linear network, whose product lies at -195 to -250 dBc, the arithmetic floor of
+the FFT, so its margin moves by tens of dB with any setting. It stood 86 dB or more over the best
+code's product in every run, against the 20 dB that the bench asks.
+
+Model bench and in-band bench (``python3 -m measurement.convergence`` on the ``model`` run folders
+at the four corners and the ``model_inband`` run folder at tt of a clean-clone ``.ci/run`` of this
+design, 8 runs at a time)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Setting tried
+     - Largest change against the reference
+     - Wall time of one deck
+   * - Transconductor tones, reference ``tran 0.1n 200n 0 0.1n`` from 100 ns
+     - 150 ns at 0.1 ns, from 50 ns (kept)
+     - best code's a3 by 0.25% (ss_cold), predicted OIP3 gain by 0.012 dB, same best codes
+     - 10 to 13 s for 200 ns
+   * -
+     - 150 ns at 0.25 ns
+     - best code's a3 by 7% (ss_hot), predicted OIP3 gain by 0.30 dB
+     - 4 to 5 s
+   * -
+     - 150 ns at 0.5 ns
+     - best code's a3 by 11% (tt), predicted OIP3 gain by 0.52 dB
+     - 3 to 5 s
+   * - Model's tones, reference ``tran 5p 1.2u 0 5p`` from 200 ns
+     - 1.1 us at 5 ps, from 100 ns
+     - IIP3 by 0.023 dB, floor margin by -1.1 to +2.3 dB
+     - 12 to 25 s against 13 to 26 s
+   * -
+     - 1.1 us at 10 ps and at 20 ps
+     - IIP3 by 0.13 and 0.23 dB, floor margin by up to 15 dB
+     - 12 to 27 s
+   * - Transistor in-band tones, reference ``tran 2p 130n 0 2p`` from 30 ns
+     - 110 ns, from 10 ns
+     - IIP3 by 0.53 dB, floor margin by -0.89 dB
+     - 273 s for 130 ns
+   * -
+     - 130 ns at 3 ps
+     - IIP3 by 0.055 dB, floor margin by -0.09 dB
+     - 224 s
+
+A coarser step than 0.1 ns moves the transconductor's a3 beside its zero by more than the model's
+stretch IIP3 can spare, whose margin is 2.3 dB at ss_cold, and a shorter settling than 50 ns was not
+needed. The model's tones take their step from the LO edges of the model's own buffer stages, so a
+larger maximum step does not shorten them, and 100 ns less settling would save only 8%. The
+transistors' in-band floor is set by the drift of ``vcm`` over the record and stands only 20.4 dB
+over the product at 10 mV a tone, against the bench's limit of 20 dB, so 10 ns of settling would
+fail it. A 3 ps step moves the transistors' intercept by more than a tenth of the margin of the
+model's in-band row (1 dB, 0.49 dB used) and saves 18% of one bench at tt.
+
