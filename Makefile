@@ -73,11 +73,12 @@ crossings: deps layout model
 		--corner ff_hot_low,ss_bcs,ff_wcs -j 8
 
 # record and step study of the long transients, outside CI
-STUDY_RUN := build/signoff/joids.sim.channel+channel_ac+twotone
+STUDY_RUN := build/signoff/joids.sim.channel+channel_ac+twotone+model
 
 convergence: deps layout model
-	$(SIGNOFF) sim $(CONFIG) channel channel_ac twotone --corner tt,ss_hot,ss_cold,ff_cold -j 4
-	$(PYTHON) -m measurement.convergence $(STUDY_RUN)/spec/*/*/ -j 8
+	$(SIGNOFF) sim $(CONFIG) channel channel_ac twotone model --corner tt,ss_hot,ss_cold,ff_cold -j 4
+	$(SIGNOFF) sim $(CONFIG) model_inband --corner tt
+	$(PYTHON) -m measurement.convergence $(STUDY_RUN)/spec/*/*/ build/signoff/joids.sim.model_inband/spec/model_inband/tt -j 8
 
 clean:
 	rm -rf build

@@ -47,7 +47,8 @@ Study
 The study of the channel and the code search ran on this design on 2026-12-24. ``signoff sim signoff/joids.toml channel channel_ac
 --corner tt,ss_hot,ss_cold,ff_cold -j 8`` and ``signoff sim signoff/joids.toml twotone`` at the
 same corners wrote the decks, and ``python3 -m measurement.convergence`` reran each deck with every
-tran line below, 8 runs at a time, one thread each. ``make convergence`` repeats both steps. The
+tran line below, 8 runs at a time, one thread each. ``make convergence`` repeats these steps for
+every study on this page. The
 tables give the largest change of each figure over the four corners against the reference's last
 window. Times are of one ngspice run with 8 running side by side.
 
@@ -193,7 +194,10 @@ design, 8 runs at a time)
 
 A coarser step than 0.1 ns moves the transconductor's a3 beside its zero by more than the model's
 stretch IIP3 can spare, whose margin is 2.3 dB at ss_cold, and a shorter settling than 50 ns was not
-needed. The model's tones take their step from the LO edges of the model's own buffer stages, so a
+needed. Against the clean-clone run before the change, the clean-clone run of 2026-12-24 with the
+50 ns settling moved the model's IIP3 by +0.10 dB at ss_cold and -0.08 dB at tt, more than the a3
+alone predicts, because the model's
+switches add their own product to the residual cubic at the best code. The model's tones take their step from the LO edges of the model's own buffer stages, so a
 larger maximum step does not shorten them, and 100 ns less settling would save only 8%. The
 transistors' in-band floor is set by the drift of ``vcm`` over the record and stands only 20.4 dB
 over the product at 10 mV a tone, against the bench's limit of 20 dB, so 10 ns of settling would

@@ -10,16 +10,19 @@ M1 to M4 from the review of the model's plan. That reviewer built throwaway prot
 model's mixer and ran mixer-only transients, wide DC sweeps and noise runs at tt and ss_cold, but
 not the full channel with the model in it. S1 to S9 come from the review of the signed-off
 channel, which read its netlists, logs and waveforms and the model bench's run folders and ran
-scratch decks at tt, ss_cold and ff_cold.
+scratch decks at tt, ss_cold and ff_cold. T1 to T3 come from the review of the drawn RF path,
+which timed the clean-clone sign-off and ran the channel with the schematics and with the drawn
+cells side by side.
 
 A result names the run that made it. "Release run" is ``signoff run signoff/joids.toml`` of
 2026-12-23 on the design released before ``mixer_quad`` and ``lo_buffer`` were drawn, with
 ``ds_pairs`` extracted and every other cell from its schematic. "Sign-off run" is the run of
 ``signoff run`` on every
-configuration in ``signoff/``, made by ``.ci/run`` on a clean clone on 2026-12-23 on the design as
-committed here, at the four corners of the sign-off configuration, with ``ds_pairs``,
+configuration in ``signoff/``, made by ``.ci/run`` on a clean clone on 2026-12-23, at the four
+corners of the sign-off configuration, with ``ds_pairs`` (then 220 fingers of 10 um),
 ``mixer_quad`` and ``lo_buffer`` extracted from their layouts and every other cell from its
-schematic. "Crossing run" is ``make crossings`` on the release design, whose figures are in
+schematic. "Run of 2026-12-24" is the same on the design as committed here, with ``ds_pairs``
+redrawn with 13 um fingers and the shortened transients. "Crossing run" is ``make crossings`` on the release design, whose figures are in
 ``doc/crossings.rst``.
 
 .. list-table::
@@ -360,3 +363,47 @@ schematic. "Crossing run" is ``make crossings`` on the release design, whose fig
      - ``values_netlist_column`` in ``signoff/pending``; ``test_core_source``.
      - Sign-off run: every ``cells.spice`` holds ``ds_pairs``, ``mixer_quad`` and ``lo_buffer``
        as Magic extracted them.
+   * - T1
+     - The channel transients ran 130 ns at a fixed 2 ps step, three times the record that their
+       figures need, in ``channel``, ``channel_ac`` and the model bench at every corner and again
+       in each LO fault.
+     - high
+     - The channel transients settle 10 ns and keep one IF period (60 ns at 2 ps), and the code
+       search settles 100 ns at a 0.5 ns step, from a convergence study that holds each figure's
+       change to a tenth of its margin. The step stays at 2 ps, because 3 ps already moved the IF
+       phase by 0.075 deg at ss_cold, over twice what the vector error row can spare.
+     - ``make convergence``; the study in Bench settings; the CI time in the README.
+     - Study on this design: the chosen channel setting moved every figure by 0.0019 deg and
+       0.0012 dB at most over the four corners and ran in 104 to 116 s against 222 to 243 s. The
+       code search moved the OIP3 gain by 0.13 dB at most in half the time. Run of 2026-12-24:
+       the whole ``.ci/run`` took 19 min 3 s against 71 min in the sign-off run, with SIGNOFF PASS on every
+       configuration; the 15-minute aim is missed by 4 minutes (README).
+   * - T2
+     - The fingers of ``ds_pairs`` were 220 of the channel's 323 MOS devices, and the transient's
+       cost follows the device count.
+     - high
+     - ``ds_pairs`` is drawn with 13 um main and 12.5 um auxiliary fingers (172 devices). Fingers
+       of 26 and 25 um (88 devices) raised the PMOS threshold in the kit's model and left the main
+       tail 5 mV over its Vdsat at ss_hot, so they were not kept (design failures). The gate
+       resistance is stated beside each device (0.78 ohm a main device, 9.3 ohm an auxiliary
+       device, 39 ohm a switch).
+     - The extracted device count; the channel's time at tt before and after.
+     - ``signoff sim signoff/joids.toml channel --corner tt`` alone: 343 s before, 242 s after the
+       redraw, both with the 130 ns record. Run of 2026-12-24: 275 MOS devices in the channel's
+       ``cells.spice``, ``ds_pairs`` signed off with its LVS fault caught.
+   * - T3
+     - Each LO fault reran the whole model bench (811 and 774 s).
+     - medium
+     - The locked limits hold ``model_cg`` as ``model.cg_error_db`` and the stretch in-band IIP3
+       as ``model.iip3_dbm``, so the model's two tones cannot leave the bench named ``model``, and
+       the model fault, aimed at ``model_cg``, still reruns it whole. A second bench for the phase
+       rows would add a transistor channel run at every corner of the sign-off to spare the phase
+       fault the model's tones. The bench is shortened instead: its transistor and model channel runs take the 60 ns record,
+       and its transconductor tones settle 50 ns in place of 100 ns (Bench settings). The channel
+       bench also gives the baseband nodes a nodeset, since under ``lo_extra_inverter`` the
+       transistor channel lost its operating point at ff_cold (design failures).
+     - Both LO faults caught at every corner; the phase fault leaves the gain rows met.
+     - Run of 2026-12-24: ``lo_extra_inverter`` failed ``model_cg`` at every corner with 13.1 to
+       22.0 dB, and ``lo_delay_pair`` failed ``model_phase`` at every corner with 27 to 64 deg
+       while ``model_cg`` read 0.03 to 0.08 dB. The faults check took 419 s.
+

@@ -27,25 +27,27 @@ simulations. `doc/datasheet.rst` is the page to read before you choose the IP.
 ## Results
 
 Every figure in this section comes from the sign-off run of the design as committed here, made by
-`.ci/run` on a clean clone on 2026-12-23 (`signoff run` on every configuration in `signoff/`), at
-the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C; ss_cold: 1.08 V,
--40 C; ff_cold: 1.32 V, -40 C). Its last lines were `SIGNOFF PASS` for `ds_pairs`, `mixer_quad` and `lo_buffer`, and `SIGNOFF FAIL` for `joids`, with all 23 rows of its specification check met and 2 of its 3 planted faults caught. Under `lo_extra_inverter` the model bench at ss_hot refused its own stretch IIP3 (its two-tone product stood only 9.6 dB over its floor) and exited, so `model_cg` there had no value and the fault counted as not caught, although every corner printed 12.9 to 22.3 dB of gain error. The model bench now refuses only that stretch figure and keeps its comparison figures. That change came after this run. The model bench at ss_hot on a copy with that fault applied (`signoff sim signoff/joids.toml model --corner ss_hot`) then printed a `model_cg` of 12.9 dB against at most 0.5 dB, with the stretch IIP3 refused, but no clean-clone run of the whole sign-off has finished on this design, so it is not signed off. The source of a figure is
-"extracted" where `ds_pairs`, `mixer_quad` and `lo_buffer` come from their layouts and the rest
+`.ci/run` on a clean clone of commit d88fc14 on 2026-12-24 (`signoff run` on every configuration in
+`signoff/`), at the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C;
+ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). The commits after it changed only documents and
+the Makefile's study target. Its last lines were `SIGNOFF PASS` for `ds_pairs`, `mixer_quad`,
+`lo_buffer` and `joids`, with all 23 rows of the channel's specification check met and all 3
+planted faults caught, so the channel is signed off. The source of a figure is "extracted" where `ds_pairs`, `mixer_quad` and `lo_buffer` come from their layouts and the rest
 from schematics, and "model" where it comes from the Verilog-A model fitted at that corner.
 
 | Row | Limit | tt | Worst (corner) | Status | Source |
 |---|---|---|---|---|---|
-| Conversion gain, pins to baseband, -40 dBm | at least 8 dB | 13.65 dB | 12.44 dB (ss_hot) | met | extracted |
-| Baseband -3 dB bandwidth | at least 150 MHz | 287 MHz | 239 MHz (ss_cold) | met | extracted |
-| Baseband OIP3 at the best code | at least +3 dBVpeak | +20.0 dBV (code 2) | +15.4 dBV (ss_cold) | met | extracted |
-| OIP3 gain over the auxiliary pair off | at least 4 dB | 12.5 dB | 9.0 dB (ss_cold) | met | extracted |
+| Conversion gain, pins to baseband, -40 dBm | at least 8 dB | 13.63 dB | 12.42 dB (ss_hot) | met | extracted |
+| Baseband -3 dB bandwidth | at least 150 MHz | 294 MHz | 244 MHz (ss_cold) | met | extracted |
+| Baseband OIP3 at the best code | at least +3 dBVpeak | +20.8 dBV (code 2) | +15.0 dBV (ss_cold) | met | extracted |
+| OIP3 gain over the auxiliary pair off | at least 4 dB | 13.2 dB | 8.6 dB (ss_cold) | met | extracted |
 | Noise at 1 MHz, baseband input, LO static (.noise estimate) | at most 4 nV/rtHz | 3.40 nV/rtHz | 3.98 nV/rtHz (ss_hot) | met | extracted |
 | CMFB phase margin | at least 55 deg | 87.4 deg | 85.8 deg (ff_cold) | met | extracted |
 | Power with the LO buffers | at most 8 mW | 5.09 mW | 6.37 mW (ff_cold) | met | extracted |
 | Main tail current after a 1 us and a 100 us ramp | at least 100 uA | 2617 uA | 1553 uA (ss_cold) | met | extracted |
-| Output offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 1.26 mV (mean 0.05 mV) | | met | extracted |
+| Output offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 1.87 mV (mean -0.07 mV) | | met | extracted |
 | Model against transistors, conversion gain | at most 0.5 dB | 0.00 dB | 0.05 dB (ss_cold) | met | model against extracted |
-| In-band IIP3 at the best code (stretch) | at least +1 dBm | +8.7 dBm | +5.7 dBm (ss_cold) | met | model |
+| In-band IIP3 at the best code (stretch) | at least +1 dBm | +10.1 dBm | +3.4 dBm (ss_cold) | met | model |
 
 Noise and power are rows at tt alone. Their figures at the other corners come from the same run,
 where the channel bench and a printed-only noise row run at every corner. The gain, bandwidth,
@@ -56,19 +58,23 @@ of them come from the extracted cells, and the model rows from the model against
 
 | Row | Limit | tt | Worst (corner) |
 |---|---|---|---|
-| Auxiliary pair Vsd less 4kT/q and 50 mV, code 4 | at least 0 V | 0.109 V | 0.070 V (ss_hot) |
-| Main tail Vds less Vdsat | at least 0 V | 0.195 V | 0.085 V (ss_hot) |
+| Auxiliary pair Vsd less 4kT/q and 50 mV, code 4 | at least 0 V | 0.110 V | 0.071 V (ss_hot) |
+| Main tail Vds less Vdsat | at least 0 V | 0.194 V | 0.085 V (ss_hot) |
 | CMFB sinks' Vds less Vdsat | at least 0 V | 0.222 V | 0.196 V (ss_hot) |
 | CMFB error pair's tail Vds less Vdsat | at least 0 V | 0.223 V | 0.094 V (ss_hot) |
 | CMFB sinks' share of the branch current | at least 0.10 | 0.34 | 0.14 (ss_cold) |
-| Conversion gain with a 10 pF coupled source | at least 8 dB | 13.67 dB | 12.46 dB (ss_hot) |
+| Conversion gain with a 10 pF coupled source | at least 8 dB | 13.65 dB | 12.44 dB (ss_hot) |
 | Pins' DC error against vcm, coupled source | at most 10 mV | 0.007 mV | 0.015 mV (ff_cold) |
-| OIP3 gain predicted from the DC sweep at the best code | at least 4.5 dB | 11.5 dB | 10.8 dB (ff_cold) |
-| The same, lowest of 30 mismatch samples at tt and at ss_cold | at least 4 dB | | 8.5 dB (ss_cold) |
+| OIP3 gain predicted from the DC sweep at the best code | at least 4.5 dB | 12.2 dB | 10.2 dB (ff_cold) |
+| The same, lowest of 30 mismatch samples at tt and at ss_cold | at least 4 dB | 10.0 dB | 8.2 dB (ss_cold) |
 | Model's IF phase against the transistors' | at most 5 deg | 2.3 deg | 3.0 deg (ss_hot) |
 | Model's vector error | at most 6% | 4.1% | 5.4% (ss_hot) |
 | Model's output over source EMF against the transistors' | at most 0.5 dB | 0.07 dB | 0.12 dB (ss_hot) |
-| Model's in-band IIP3 against the transistors', auxiliary pair off | at most 1 dB | 0.50 dB | (tt only) |
+| Model's in-band IIP3 against the transistors', auxiliary pair off | at most 1 dB | 0.49 dB | (tt only) |
+
+The offset sigma rose from 1.26 mV to 1.87 mV when `ds_pairs` was redrawn with fewer, wider
+fingers at the same total W and L. Each extracted finger draws its own mismatch, so the 30 samples
+are new draws of every device, and no cause beyond that has been looked for.
 
 ### Auxiliary code
 
@@ -78,10 +84,10 @@ others, which is what a part trimmed at room temperature gives over temperature.
 
 | Corner | Best code | OIP3 gain at the best code | Residual a3 | OIP3 gain at code 2 |
 |---|---|---|---|---|
-| tt | 2 | 12.5 dB | 4.6% | 12.5 dB |
-| ss_hot | 4 | 13.0 dB | 3.8% | 4.3 dB |
-| ss_cold | 2 | 9.0 dB | 10.3% | 9.0 dB |
-| ff_cold | 1 | 9.1 dB | 10.4% | 2.9 dB |
+| tt | 2 | 13.2 dB | 3.8% | 13.2 dB |
+| ss_hot | 4 | 13.8 dB | 3.1% | 4.4 dB |
+| ss_cold | 2 | 8.6 dB | 11.3% | 8.6 dB |
+| ff_cold | 1 | 8.6 dB | 11.5% | 2.8 dB |
 
 The residual a3 is the best code's a3 over that of code 0, against a budget of 23%.
 
@@ -92,9 +98,9 @@ rows among them gate nothing.
 
 | Figure | Aim | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| IIP2 at the best code, worst of 30 mismatch samples (stretch) | at least +40 dBm | +36.6 dBm | +32.6 dBm (ss_cold) | extracted, DC sweep |
-| IIP2 at the best code, median of 30 samples | | +49.6 dBm | +47.3 dBm (ss_cold) | extracted, DC sweep |
-| IIP2 with the auxiliary pair off, worst of 30 samples | | +44.2 dBm | +42.5 dBm (ss_cold) | extracted, DC sweep |
+| IIP2 at the best code, worst of 30 mismatch samples (stretch) | at least +40 dBm | +37.9 dBm | +32.9 dBm (ss_cold) | extracted, DC sweep |
+| IIP2 at the best code, median of 30 samples | | +47.4 dBm | +46.2 dBm (ss_cold) | extracted, DC sweep |
+| IIP2 with the auxiliary pair off, worst of 30 samples | | +44.7 dBm | +46.9 dBm at ss_cold | extracted, DC sweep |
 | 2xLO common mode at the pins, into one 50 ohm pin (stretch) | at most -55 dBm | -44.7 dBm | -42.1 dBm (ss_hot) | extracted |
 | LO common mode at the pins, into one 50 ohm pin | | -88.7 dBm | -85.5 dBm (ss_cold) | extracted |
 | LO differential at the pins, into 2 x 50 ohm | | -69.2 dBm | -68.6 dBm (ss_cold) | extracted |
@@ -104,13 +110,13 @@ rows among them gate nothing.
 IIP2 is taken from the second-order term of the DC sweep at each sample's best code and referred
 to the source through the hold-mode mixer's 2/pi, so it reads about 0.7 dB high against the
 channel's own 0.69 of the EMF at the baseband. The stretch IIP2 row is held on every sample, and
-its companion row on the mean of the samples' dBm (48.2 dBm at ss_cold), because the sign-off has
+its companion row on the mean of the samples' dBm (47.9 dBm at ss_cold), because the sign-off has
 no median statistic. The median is computed from the same samples' printed figures. The
-auxiliary pair lowers the worst IIP2 by about 8 to 10 dB. The LO's differential leakage comes from
-the asymmetry of the drawn cells alone, because the channel bench runs no mismatch. The 2xLO
-common mode follows the LO phases' crossing level, and the last-stage sizes that lowered it by 4 to
-5 dB moved the crossing to or above mid-rail (design failures). The three missed stretch figures are listed in
-`signoff/pending`.
+auxiliary pair lowers the worst IIP2 by 7 dB at tt and by 14 dB at ss_cold. The LO's differential
+leakage comes from the asymmetry of the drawn cells alone, because the channel bench runs no
+mismatch. The 2xLO common mode follows the LO phases' crossing level, and the last-stage sizes that
+lowered it by 4 to 5 dB moved the crossing to or above mid-rail (design failures). S11 meets its
+aim at ff_cold alone (-10.6 dB). The three missed stretch figures are listed in `signoff/pending`.
 
 ### Noise budget
 
@@ -128,6 +134,11 @@ cell. The figures come from the sign-off run at tt.
 | all others | 0.99 nV/rtHz | 8.4% |
 | total | 3.40 nV/rtHz | 100% |
 
+The extraction holds capacitance only, so the gates' poly resistance is not in this figure. By
+hand, the resistances stated beside the devices of `ds_pairs` (0.78 ohm a main device, 9.3 ohm an
+auxiliary device) add about 0.16 nV/rtHz at the input through the main pair and 0.1 nV/rtHz
+through the auxiliary pair at code 4, 0.3% of the power.
+
 ### Model
 
 The model bench fits the model at each corner from block runs of the extracted channel, then runs
@@ -136,32 +147,37 @@ output as a phasor.
 
 | Corner | cg, transistors | cg, model | Gain from the EMF, transistors | model | Phase error | Vector error | LO delay, transistors | model | Noise, model (transistors) | Best code | In-band IIP3 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.65 dB | 13.65 dB | 10.61 dB | 10.55 dB | +2.3 deg | 4.1% | 169 ps | 170 ps | 3.40 (3.40) nV/rtHz | 2 | +8.7 dBm |
-| ss_hot | 12.44 dB | 12.40 dB | 10.61 dB | 10.49 dB | +3.0 deg | 5.4% | 261 ps | 262 ps | 3.97 (3.98) nV/rtHz | 4 | +7.6 dBm |
-| ss_cold | 13.05 dB | 12.99 dB | 11.21 dB | 11.11 dB | +2.5 deg | 4.6% | 259 ps | 260 ps | 3.06 (3.06) nV/rtHz | 2 | +5.7 dBm |
-| ff_cold | 14.82 dB | 14.84 dB | 10.89 dB | 10.86 dB | +1.5 deg | 2.7% | 114 ps | 115 ps | 2.83 (2.83) nV/rtHz | 1 | +7.4 dBm |
+| tt | 13.63 dB | 13.62 dB | 10.59 dB | 10.53 dB | +2.3 deg | 4.1% | 169 ps | 170 ps | 3.40 (3.40) nV/rtHz | 2 | +10.1 dBm |
+| ss_hot | 12.42 dB | 12.37 dB | 10.59 dB | 10.47 dB | +3.0 deg | 5.4% | 261 ps | 262 ps | 3.97 (3.98) nV/rtHz | 4 | +8.7 dBm |
+| ss_cold | 13.02 dB | 12.97 dB | 11.19 dB | 11.09 dB | +2.5 deg | 4.6% | 259 ps | 260 ps | 3.06 (3.06) nV/rtHz | 1 | +3.4 dBm |
+| ff_cold | 14.80 dB | 14.81 dB | 10.87 dB | 10.84 dB | +1.5 deg | 2.7% | 114 ps | 115 ps | 2.83 (2.83) nV/rtHz | 1 | +6.2 dBm |
 
 The model's LO path is four stages of a logistic and a lag, fitted to the rising and falling
 delays and edges of the LO buffer into the quad, so its LO phases meet the transistors' within
 about 0.7 ps at mid-rail. Its switches conduct on their own gate-to-channel voltage, and the
-transconductor has a second pole fitted with the output pole in magnitude and phase.
+transconductor has a second pole fitted with the output pole in magnitude and phase. The model
+picks its best code from every code's a3 in its own transconductor tones, so at ss_cold it takes
+code 1 where the two-tone search takes code 2.
 
 The model bench's in-band IIP3 comes from tones 10 and 11 MHz above the LO at 10, 14 and 20 mV of
 EMF at the best code. A separate bench at tt (`model_inband`) runs the transistor channel and the
 model with tones 20 and 30 MHz above the LO at 10 and 20 mV a tone with the auxiliary pair off:
-the transistors give -2.5 dBm (slope 3.10 dB/dB, 20 dB over the floor) and the model -3.0 dBm, 0.50 dB apart. At the best code no transistor intercept with a 3 dB/dB slope stands clear of
+the transistors give -2.5 dBm (slope 3.10 dB/dB, 20.4 dB over the floor) and the model -3.0 dBm,
+0.49 dB apart. At the best code no transistor intercept with a 3 dB/dB slope stands clear of
 that bench's floor (design failures), and the best figure, +7.7 dBm at 30 and 40 mV a tone with a
 slope of 4.4 dB/dB, stays listed in `signoff/pending`. The in-band IIP3 that you should use for the
 channel is therefore the transistor figure at code 0 for the pair off, and the model's figure at
 the best code for small signals (a tone of 20 mV of EMF or less), where the cubic holds.
 
 The other items in `signoff/pending` are the auxiliary pair's headroom at the crossing corner
-ff_hot_low (9 mV short at code 4, out of reach after four recorded designs), the three missed
+ff_hot_low (9 mV short at code 4 in `make crossings` of the design before `ds_pairs` was redrawn,
+out of reach after four recorded designs; the crossings have not been rerun since), the three missed
 stretch figures above, and a tool row: the sign-off's values table names every row "schematic",
 while each run folder's `cells.spice` holds the drawn cells as extracted, which the datasheet
 script reads instead. The design review and its coverage are in `doc/design_review.rst`, each
-failure met while designing is in `doc/design_failures.rst`, and the crossing corners are in
-`doc/crossings.rst`.
+failure met while designing is in `doc/design_failures.rst`, the crossing corners are in
+`doc/crossings.rst`, and the records and steps of the long transients are in
+`doc/bench_settings.rst`.
 
 ## Use
 
@@ -197,7 +213,9 @@ To draw every drawn cell into `build/gds`, or to redraw their pictures in `doc`:
     make snapshot
 
 The crossing corners (fast and hot at low supply, passives crossed against transistors) run
-outside CI with `make crossings`. Their results are in `doc/crossings.rst`.
+outside CI with `make crossings`. Their results are in `doc/crossings.rst`. The record and step
+study of the long transients also runs outside CI, with `make convergence`, and its results are in
+`doc/bench_settings.rst`.
 
 ## Ports
 
@@ -214,30 +232,46 @@ A static clock with clk_p high and clk_n low parks the mixer with one diagonal o
 
 ## Benches
 
-| Bench | Analysis | Wall time at tt in the sign-off run |
-|---|---|---|
-| channel | transient, LO 2 GHz, RF 2.02 GHz, FFT of pins and output | 1109 s |
-| channel_ac | the same with a capacitively coupled source | 693 s |
-| twotone | transients, codes 0 to 7 at 2 and 4 mV a tone in two decks, and a linear-network floor | 583 s |
-| bandwidth | AC, clock parked | 4 s |
-| noise | .noise, clock parked, and the five largest contributors | 4 s |
-| cmfb_loop | AC, Tian's two injections at the sink drains | 10 s |
-| startup | supply ramps of 1 us and 100 us | 9 s |
-| offset | ramp and settle, 30 mismatch samples | 82 s |
-| oppoint | ramp and settle, headroom of tails, pairs, sinks and the error amplifier | 6 s |
-| aux_dc | DC sweep of the baseband at every code, and 30 mismatch samples | 138 s |
-| model | block runs, fit, OpenVAF, model and transistor channel, phasor comparison, model two-tone and noise | 779 s |
-| model_inband | at tt alone: block runs and fit, then transistor and model in-band two tones at code 0 | 850 s |
+| Bench | Analysis | Alone at tt | At tt in the sign-off run |
+|---|---|---|---|
+| channel | transient of 60 ns at 2 ps, LO 2 GHz, RF 2.02 GHz, FFT of pins and output | 133 s | 253 s |
+| channel_ac | the same with a capacitively coupled source | 145 s | 130 s |
+| twotone | transients of 1.1 us at 0.5 ns, codes 0 to 7 at 2 and 4 mV a tone in two decks, and a linear-network floor | 65 s | 75 s |
+| bandwidth | AC, clock parked | 4 s | 1 s |
+| noise | .noise, clock parked, and the five largest contributors | 5 s | 3 s |
+| cmfb_loop | AC, Tian's two injections at the sink drains | 5 s | 3 s |
+| startup | supply ramps of 1 us and 100 us | 7 s | 5 s |
+| offset | ramp and settle, 30 mismatch samples | 16 s | 38 s |
+| oppoint | ramp and settle, headroom of tails, pairs, sinks and the error amplifier | 6 s | 3 s |
+| aux_dc | DC sweep of the baseband at every code, and 30 mismatch samples | 28 s | 56 s |
+| model | block runs, fit, OpenVAF, model and transistor channel, phasor comparison, model two-tone and noise | 131 s | 232 s |
+| model_inband | at tt alone: block runs and fit, then transistor and model in-band two tones at code 0 | 299 s | 275 s |
 
-Wall times are from the clean-clone sign-off run, in which every bench and corner ran side by
-side on 8 cores, so a bench run alone is faster. Magic extracts each finger of a drawn cell as a
-device, and the drawn `mixer_quad` (16 fingers) and `lo_buffer` (36) add 52 devices to the 212 of
-`ds_pairs`. The whole `.ci/run` took 71 min, 41 min over the 30-minute aim: the channel's
-specification check took 41 min and its planted faults 29 min. The time goes to the transistor
-channel transient, which runs in `channel`, `channel_ac` and `model` at every corner and again in
-the model bench of each of the two LO faults at every corner, and to the three tight-tolerance
-in-band transients at tt. The model bench's transconductor tones were cut to a sixth of their
-record; the channel transients have not been shortened yet.
+"Alone" is `signoff sim signoff/joids.toml BENCH --corner tt` with nothing else running, timed
+after the sign-off run on the same commit, its extraction included. Plain decks run one ngspice
+thread, while the command benches (`twotone`, `model`, `model_inband`) and the mismatch samples run
+several at once. The sign-off column spans each bench's tt run folders in the clean-clone run, in
+which every bench and corner ran side by side on 8 cores. The machine is noisy, so some benches
+ran faster side by side than alone.
+
+The whole `.ci/run` took 19 min 3 s, where the design before this work took 71 min in the
+clean-clone run of 2026-12-23. The channel's specification check took 684 s, its planted faults
+419 s, and the build, the tests and the three drawn cells' configurations under a minute. It
+misses the 15-minute aim for the I channel by 4 minutes. The run is bound by throughput, at 111
+CPU-minutes on 8 cores. By an estimate from the study's single-run times, most of it goes to 20
+channel transients (`channel`, `channel_ac` and the model bench at every corner, and the model
+bench in each LO fault, about 37 CPU-minutes), to the model bench's transconductor and model tones
+in its 12 runs (about 32), to the three in-band transients at tt (about 14) and to the code search
+(about 9). The lock keeps the model's two tones in the bench named `model`, so each LO fault
+reruns them, and the study found no shorter setting for the in-band transients that keeps their
+floor.
+
+The records and steps of the long transients come from a convergence study
+(`doc/bench_settings.rst`, rerun by `make convergence`). Magic extracts each finger of a drawn
+cell as a device, and the channel now holds 275 MOS devices, 172 of them in `ds_pairs`, 16 in
+`mixer_quad`, 36 in `lo_buffer` and 51 in the schematic cells, against 323 with the 220 fingers
+that `ds_pairs` had before. Run alone at tt with the old 130 ns record, the channel bench took
+343 s on the old drawing and 242 s on the new one.
 
 ## Layout
 
@@ -247,19 +281,18 @@ configurations in the sign-off run above ended with SIGNOFF PASS.
 
 | Cell | Area | Wiring capacitance (`CELL.wiring_fF`) | Row on the cell alone | Configuration |
 |---|---|---|---|---|
-| `ds_pairs` | 3833 um^2 | 593 fF | gm at a 2.7 mA tail, at least 6.7 mS: 8.16 mS worst (ss_hot) | `signoff/ds_pairs.toml`, with its LVS fault |
+| `ds_pairs` | 3570 um^2 | 529 fF | gm at a 2.7 mA tail, at least 6.7 mS: 11.50 mS tt, 8.16 mS worst (ss_hot) | `signoff/ds_pairs.toml`, with its LVS fault |
 | `mixer_quad` | 470 um^2 | 46.1 fF | switch on-resistance, at most 86 ohm: 27.3 ohm tt, 42.0 ohm worst (ss_hot) | `signoff/mixer_quad.toml` |
 | `lo_buffer` | 676 um^2 | 39.7 fF | 10-90% LO edge into the quad's gate load, at most 100 ps: 40.5 ps tt, 60.7 ps worst (ss_hot) | `signoff/lo_buffer.toml` |
 
-The wiring capacitances of `mixer_quad` and `lo_buffer` and their rows' figures come from
-`signoff run` of their configurations on this design during the work, and the sign-off run above
-repeated the PASS of each.
+Every figure in this table comes from the sign-off run above.
 
 ### ds_pairs
 
 `ds_pairs` is one row of PMOS units in a shared n-well inside an ntap ring at vdd. Each main
-device is six units of 13 fingers (10 um by 0.65 um) and each auxiliary device is two units of
-15 fingers (10 um by 0.13 um). The main units are interleaved ABBA-wise, the auxiliary units sit
+device is six units of 10 fingers (13 um by 0.65 um) and each auxiliary device is two units of
+12 fingers (12.5 um by 0.13 um). Fingers stay at 13 um or less, because the kit's PSP model raises
+the PMOS threshold with the width of a finger beyond about 12 um (design failures). The main units are interleaved ABBA-wise, the auxiliary units sit
 at the centre, and the right half mirrors the left, so that every device has its centroid at the
 middle of the row. A dummy of two fingers, with gate, source and drain at vdd, closes each end.
 Sources and drains rise to Metal2 tracks that run over the fingers, with the two outputs between
@@ -275,17 +308,17 @@ neighbours. The gates are strapped above the row and join two Metal2 buses.
 | tail_main, tail_aux | Metal2 tracks, left end |
 | vdd | Metal1 of the ntap ring, left side |
 
-The sign-off of the drawn core is `signoff run signoff/ds_pairs.toml`. Its run of 2026-12-23 on
-this design ended with SIGNOFF PASS and took about 22 s on two cores, planted fault included.
+The sign-off of the drawn core is `signoff run signoff/ds_pairs.toml`. In the sign-off run above
+it ended with SIGNOFF PASS, planted fault included.
 
 | Item | Result |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 4 devices and 7 ports match |
-| Wiring capacitance, all nets (`ds_pairs.wiring_fF`) | 593 fF |
-| Wiring capacitance on out_p, out_n, summed from the extracted netlist | 139 fF, 138 fF |
-| Differential gm, 2.7 mA main tail, auxiliary tail off (at least 6.7 mS) | 11.52 mS tt, 8.16 mS worst (ss_hot) |
-| Area | 3833 um^2 |
+| Wiring capacitance, all nets (`ds_pairs.wiring_fF`) | 529 fF |
+| Wiring capacitance on out_p, out_n, summed from the extracted netlist | 121 fF, 121 fF |
+| Differential gm, 2.7 mA main tail, auxiliary tail off (at least 6.7 mS) | 11.50 mS tt, 8.16 mS worst (ss_hot) |
+| Area | 3570 um^2 |
 | Auxiliary drain on the wrong output (planted fault) | refused by LVS |
 
 ### mixer_quad
