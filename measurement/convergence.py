@@ -22,13 +22,13 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 
 # figures of each bench over one window
 
-def channel_figures(folder, setting, start, length):
+def channel_figures(folder, setting, start):
     """The channel's figures over one IF period from start."""
     plot = rawfile.read_one(folder / f"{setting}_channel.raw")
-    window = (start, length)
+    window = (start, channel.LENGTH)
     found = {}
     _, _, found["cg_db"] = channel.conversion_gain(plot, window)
-    _, current = spectrum.uniform(plot["time"], plot["i(vdd)"], start, length, channel.SAMPLES)
+    _, current = spectrum.uniform(plot["time"], plot["i(vdd)"], *window, channel.SAMPLES)
     found["supply_ma"] = -1e3 * float(np.mean(current))
     if "v(rf_src_p)" in plot.data:
         output = channel.output_phasor(plot, window)
@@ -41,20 +41,17 @@ def channel_figures(folder, setting, start, length):
     return found
 
 
-def output_tones(folder, setting, name, start, length, low, high, amplitude):
-    plot = rawfile.read_one(folder / f"{setting}_{name}")
-    return twotone.measure(plot["time"], plot["v(out_p)"] - plot["v(out_n)"], start, length, low, high, amplitude)
-
-
-def twotone_figures(folder, setting, start, length):
+def twotone_figures(folder, setting, start):
     """The code search's figures over one period of the tone spacing from start."""
+    def tones(name, amplitude):
+        return trim.tones(rawfile.read_one(folder / f"{setting}_{name}"), amplitude, start)
+
     intercepts, largest = {}, {}
     for code in trim.CODES:
-        runs = [output_tones(folder, setting, trim.run_name(code, amplitude), start, length, trim.LOW, trim.HIGH,
-                             amplitude) for amplitude in trim.AMPLITUDES]
+        runs = [tones(trim.run_name(code, amplitude), amplitude) for amplitude in trim.AMPLITUDES]
         intercepts[code], largest[code] = twotone.fit(runs), runs[-1]
     best, best_gain, _ = trim.gains(intercepts, trim.FIXED_CODE)
-    floor = output_tones(folder, setting, "floor.raw", start, length, trim.LOW, trim.HIGH, trim.AMPLITUDES[-1])
+    floor = tones("floor.raw", trim.AMPLITUDES[-1])
     found = {f"oip3_c{code}": intercepts[code].oip3_dbv for code in trim.CODES}
     found["slope_best"] = intercepts[best].slope
     found["best_code"] = best
@@ -64,14 +61,14 @@ def twotone_figures(folder, setting, start, length):
     return found
 
 
-def block_figures(folder, setting, start, length):
+def block_figures(folder, setting, start):
     """Each code's a3 at the baseband nodes from the transconductor tones, and the code that the model picks."""
     linear = [auxdc.odd_terms(plot["v(v-sweep)"], plot["v(out_p)"] - plot["v(out_n)"])[0]
               for plot in rawfile.read(folder.parent / "aux_dc.raw")]
     cubic = []
     for code in range(8):
-        runs = [output_tones(folder, setting, model.block_tone_name(code, amplitude), start, length,
-                             model.BLOCK_LOW, model.BLOCK_HIGH, amplitude) for amplitude in trim.AMPLITUDES]
+        runs = [model.block_tones(rawfile.read_one(folder / f"{setting}_{model.block_tone_name(code, amplitude)}"),
+                                  amplitude, start) for amplitude in trim.AMPLITUDES]
         cubic.append(model.cubic_from_tones(twotone.fit(runs), linear[code]))
     best, gain = auxdc.best_gain(linear, cubic)
     found = {f"a3_c{code}": value for code, value in enumerate(cubic)}
@@ -80,15 +77,10 @@ def block_figures(folder, setting, start, length):
     return found
 
 
-def model_tone_figures(folder, setting, start, length):
+def model_tone_figures(folder, setting, start):
     """The model's in-band intercept at the best code, its slope and its floor margin."""
     def tones(name, level):
-        plot = rawfile.read_one(folder / f"{setting}_{name}")
-        frequencies = [model.TONE_LOW, model.TONE_HIGH,
-                       2 * model.TONE_LOW - model.TONE_HIGH, 2 * model.TONE_HIGH - model.TONE_LOW]
-        values = spectrum.phasors(plot["time"], plot["v(out_p)"] - plot["v(out_n)"], start, length, frequencies,
-                                  samples=model.TONE_SAMPLES)
-        return twotone.Tones(level, *values)
+        return model.tones(rawfile.read_one(folder / f"{setting}_{name}"), level, start)
 
     runs = [tones(model.tone_name(level), level) for level in model.TONE_LEVELS]
     floor = tones("model_tone_floor.raw", model.TONE_LEVELS[-1])
@@ -97,14 +89,9 @@ def model_tone_figures(folder, setting, start, length):
             "floor_margin_db": trim.dbc(runs[-1]) - trim.dbc(floor)}
 
 
-def inband_figures(folder, setting, start, length):
+def inband_figures(folder, setting, start):
     """The transistors' in-band intercept with the auxiliary pair off, its slope and its floor margin."""
-    window = inband.START, inband.LENGTH
-    inband.START, inband.LENGTH = start, length
-    try:
-        result = inband.measure(folder, inband.LEVELS, prefix=f"{setting}_inband")
-    finally:
-        inband.START, inband.LENGTH = window
+    result = inband.measure(folder, inband.LEVELS, prefix=f"{setting}_inband", start=start)
     return {"iip3_dbm": result.iip3_dbm, "slope": result.slope, "floor_margin_db": result.floor_margin_db}
 
 
@@ -131,7 +118,7 @@ CHANNEL = Study(
         "60n_4p": "tran 4p 60n 0 4p",
         "60n_6p": "tran 6p 60n 0 6p",
     },
-    length=50e-9, starts=(5e-9, 10e-9, 20e-9, 30e-9, 80e-9), settled=80e-9, figures=channel_figures)
+    length=channel.LENGTH, starts=(5e-9, 10e-9, 20e-9, 30e-9, 80e-9), settled=80e-9, figures=channel_figures)
 
 # The code search takes one period of the 1 MHz tone spacing from each start.
 TWOTONE = Study(
@@ -141,7 +128,7 @@ TWOTONE = Study(
         "1100n_0.5n": "tran 0.1n 1.1e-06 0 0.5n",
         "1100n_1n": "tran 0.1n 1.1e-06 0 1n",
     },
-    length=1e-6, starts=(50e-9, 100e-9, 200e-9), settled=200e-9, figures=twotone_figures)
+    length=trim.LENGTH, starts=(50e-9, 100e-9, 200e-9), settled=200e-9, figures=twotone_figures)
 
 # The model bench's transconductor tones take one period of their 10 MHz spacing.
 BLOCK_TONES = Study(
@@ -151,7 +138,7 @@ BLOCK_TONES = Study(
         "150n_0.25n": "tran 0.1n 1.5e-07 0 0.25n",
         "150n_0.5n": "tran 0.1n 1.5e-07 0 0.5n",
     },
-    length=100e-9, starts=(50e-9, 100e-9), settled=100e-9, figures=block_figures)
+    length=model.BLOCK_LENGTH, starts=(50e-9, 100e-9), settled=100e-9, figures=block_figures)
 
 # The model's own two tones take one period of their 1 MHz spacing.
 MODEL_TONES = Study(
@@ -162,7 +149,7 @@ MODEL_TONES = Study(
         "1100n_10p": "tran 10p 1.1e-06 0 10p",
         "1100n_20p": "tran 20p 1.1e-06 0 20p",
     },
-    length=1e-6, starts=(50e-9, 100e-9, 200e-9), settled=200e-9, figures=model_tone_figures)
+    length=model.TONE_LENGTH, starts=(50e-9, 100e-9, 200e-9), settled=200e-9, figures=model_tone_figures)
 
 
 # The in-band bench takes one period of its 10 MHz spacing.
@@ -172,7 +159,7 @@ INBAND = Study(
         "130n_2p": "tran 2p 130n 0 2p",
         "130n_3p": "tran 3p 130n 0 3p",
     },
-    length=100e-9, starts=(10e-9, 30e-9), settled=30e-9, figures=inband_figures)
+    length=inband.LENGTH, starts=(10e-9, 30e-9), settled=30e-9, figures=inband_figures)
 
 
 def studies(folder):
@@ -242,7 +229,7 @@ def report(folder, seconds):
             end = float(record["time"][-1])
             for start in study.starts:
                 if start + study.length <= end * (1 + 1e-12):
-                    table[setting, start] = study.figures(folder / "study", setting, start, study.length)
+                    table[setting, start] = study.figures(folder / "study", setting, start)
         reference_setting = next(iter(study.settings))
         reference = table[reference_setting, study.settled]
         names = list(reference)

@@ -176,24 +176,26 @@ def read(path, started=None):
     return rawfile.read_one(path)
 
 
-def baseband_phasors(plot, positive, negative):
+def baseband_phasors(plot, positive, negative, start=START):
     difference = plot[positive] - plot[negative]
-    return phasors(plot["time"], difference, START, LENGTH, [LOW, HIGH, PRODUCT_LOW, PRODUCT_HIGH], SAMPLES)
+    return phasors(plot["time"], difference, start, LENGTH, [LOW, HIGH, PRODUCT_LOW, PRODUCT_HIGH], SAMPLES)
 
 
-def record(plot, level, baseband=BASEBAND):
-    pins = phasors(plot["time"], plot["v(rf_p)"] - plot["v(rf_n)"], START, LENGTH, [FLO + LOW, FLO + HIGH], SAMPLES)
-    return Record(level, baseband_phasors(plot, "v(out_p)", "v(out_n)"), baseband_phasors(plot, *baseband), pins)
+def record(plot, level, baseband=BASEBAND, start=START):
+    pins = phasors(plot["time"], plot["v(rf_p)"] - plot["v(rf_n)"], start, LENGTH, [FLO + LOW, FLO + HIGH], SAMPLES)
+    return Record(level, baseband_phasors(plot, "v(out_p)", "v(out_n)", start),
+                  baseband_phasors(plot, *baseband, start=start), pins)
 
 
-def measure(folder, levels=LEVELS, started=None, prefix="inband", baseband=BASEBAND):
+def measure(folder, levels=LEVELS, started=None, prefix="inband", baseband=BASEBAND, start=START):
     """Fit the runs in the folder without judging them."""
     levels = sorted(levels)
     if len(levels) < 2:
         raise twotone.FitError(f"need two or more levels, got {levels}")
-    records = [record(read(folder / run_name(level, prefix), started), level, baseband) for level in levels]
+    records = [record(read(folder / run_name(level, prefix), started), level, baseband, start) for level in levels]
     plot = read(folder / floor_name(levels[0], prefix), started)
-    floor = Floor(levels[0], baseband_phasors(plot, "v(out_p)", "v(out_n)"), baseband_phasors(plot, *baseband))
+    floor = Floor(levels[0], baseband_phasors(plot, "v(out_p)", "v(out_n)", start),
+                  baseband_phasors(plot, *baseband, start=start))
     intercept = twotone.fit([entry.tones() for entry in records])
     return InBand(records, floor, intercept)
 

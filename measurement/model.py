@@ -537,9 +537,9 @@ def tone_block_decks(root, resistance, codes=range(8)):
     return decks
 
 
-def block_tones(plot, amplitude):
+def block_tones(plot, amplitude, start=BLOCK_START):
     output = plot["v(out_p)"] - plot["v(out_n)"]
-    return twotone.measure(plot["time"], output, BLOCK_START, BLOCK_LENGTH, BLOCK_LOW, BLOCK_HIGH, amplitude)
+    return twotone.measure(plot["time"], output, start, BLOCK_LENGTH, BLOCK_LOW, BLOCK_HIGH, amplitude)
 
 
 def block_tone_name(code, amplitude):
@@ -591,9 +591,9 @@ def tone_name(level):
     return f"model_tone_{level * 1e3:g}mv.raw"
 
 
-def tones(plot, level):
+def tones(plot, level, start=TONE_START):
     output = plot["v(out_p)"] - plot["v(out_n)"]
-    values = spectrum.phasors(plot["time"], output, TONE_START, TONE_LENGTH,
+    values = spectrum.phasors(plot["time"], output, start, TONE_LENGTH,
                               [TONE_LOW, TONE_HIGH, 2 * TONE_LOW - TONE_HIGH, 2 * TONE_HIGH - TONE_LOW],
                               samples=TONE_SAMPLES)
     return twotone.Tones(level, *values)

@@ -63,9 +63,9 @@ def floor_deck(root):
     return driver("JOIDS two-tone simulator floor", FLOOR_BENCH, root, runs, netlist=False)
 
 
-def tones(plot, amplitude):
+def tones(plot, amplitude, start=START):
     output = plot["v(out_p)"] - plot["v(out_n)"]
-    return twotone.measure(plot["time"], output, START, LENGTH, LOW, HIGH, amplitude)
+    return twotone.measure(plot["time"], output, start, LENGTH, LOW, HIGH, amplitude)
 
 
 def dbc(run):

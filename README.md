@@ -270,8 +270,9 @@ The records and steps of the long transients come from a convergence study
 (`doc/bench_settings.rst`, rerun by `make convergence`). Magic extracts each finger of a drawn
 cell as a device, and the channel now holds 275 MOS devices, 172 of them in `ds_pairs`, 16 in
 `mixer_quad`, 36 in `lo_buffer` and 51 in the schematic cells, against 323 with the 220 fingers
-that `ds_pairs` had before. Run alone at tt with the old 130 ns record, the channel bench took
-343 s on the old drawing and 242 s on the new one.
+that `ds_pairs` had before. Run alone at tt with the old 130 ns record (`signoff sim
+signoff/joids.toml channel --corner tt` on 2026-12-24, before and after the redraw), the channel
+bench took 343 s on the old drawing and 242 s on the new one.
 
 ## Layout
 
