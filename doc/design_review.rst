@@ -377,7 +377,8 @@ redrawn with 13 um fingers and the shortened transients. "Crossing run" is ``mak
        0.0012 dB at most over the four corners and ran in 104 to 116 s against 222 to 243 s. The
        code search moved the OIP3 gain by 0.13 dB at most in half the time. Run of 2026-12-24:
        the whole ``.ci/run`` took 19 min 3 s against 71 min in the sign-off run, with SIGNOFF PASS on every
-       configuration; the 15-minute aim is missed by 4 minutes (README).
+       configuration, and 21 min 19 s with the same figures on the last code commit; the
+       15-minute aim is missed by 4 to 6 minutes (README).
    * - T2
      - The fingers of ``ds_pairs`` were 220 of the channel's 323 MOS devices, and the transient's
        cost follows the device count.

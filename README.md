@@ -27,10 +27,10 @@ simulations. `doc/datasheet.rst` is the page to read before you choose the IP.
 ## Results
 
 Every figure in this section comes from the sign-off run of the design as committed here, made by
-`.ci/run` on a clean clone of commit d88fc14 on 2026-12-24 (`signoff run` on every configuration in
+`.ci/run` on a clean clone of commit 6849991 on 2026-12-24 (`signoff run` on every configuration in
 `signoff/`), at the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C;
-ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). The commits after it changed only documents and
-the Makefile's study target. Its last lines were `SIGNOFF PASS` for `ds_pairs`, `mixer_quad`,
+ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). The commit after it changed only documents. The
+run before it, of d88fc14, printed the same figures. Its last lines were `SIGNOFF PASS` for `ds_pairs`, `mixer_quad`,
 `lo_buffer` and `joids`, with all 23 rows of the channel's specification check met and all 3
 planted faults caught, so the channel is signed off. The source of a figure is "extracted" where `ds_pairs`, `mixer_quad` and `lo_buffer` come from their layouts and the rest
 from schematics, and "model" where it comes from the Verilog-A model fitted at that corner.
@@ -248,17 +248,18 @@ A static clock with clk_p high and clk_n low parks the mixer with one diagonal o
 | model_inband | at tt alone: block runs and fit, then transistor and model in-band two tones at code 0 | 299 s | 275 s |
 
 "Alone" is `signoff sim signoff/joids.toml BENCH --corner tt` with nothing else running, timed
-after the sign-off run on the same commit, its extraction included. Plain decks run one ngspice
+on d88fc14, whose benches are those of the sign-off run, its extraction included. Plain decks run one ngspice
 thread, while the command benches (`twotone`, `model`, `model_inband`) and the mismatch samples run
-several at once. The sign-off column spans each bench's tt run folders in the clean-clone run, in
-which every bench and corner ran side by side on 8 cores. The machine is noisy, so some benches
+several at once. The sign-off column spans each bench's tt run folders in the clean-clone run of
+d88fc14, in which every bench and corner ran side by side on 8 cores. The machine is noisy, so some benches
 ran faster side by side than alone.
 
-The whole `.ci/run` took 19 min 3 s, where the design before this work took 71 min in the
-clean-clone run of 2026-12-23. The channel's specification check took 684 s, its planted faults
-419 s, and the build, the tests and the three drawn cells' configurations under a minute. It
-misses the 15-minute aim for the I channel by 4 minutes. The run is bound by throughput, at 111
-CPU-minutes on 8 cores. By an estimate from the study's single-run times, most of it goes to 20
+The whole `.ci/run` of d88fc14 took 19 min 3 s, and that of 6849991 21 min 19 s on the same
+machine with the same figures, where the design before this work took 71 min in the clean-clone
+run of 2026-12-23. In the run of d88fc14 the channel's specification check took 684 s, its
+planted faults 419 s, and the build, the tests and the three drawn cells' configurations under a
+minute (781 s, 442 s and under a minute in the later run). It misses the 15-minute aim for the I
+channel by 4 to 6 minutes. The run is bound by throughput, at 111 to 124 CPU-minutes on 8 cores. By an estimate from the study's single-run times, most of it goes to 20
 channel transients (`channel`, `channel_ac` and the model bench at every corner, and the model
 bench in each LO fault, about 37 CPU-minutes), to the model bench's transconductor and model tones
 in its 12 runs (about 32), to the three in-band transients at tt (about 14) and to the code search
