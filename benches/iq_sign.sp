@@ -1,0 +1,55 @@
+JOIDS IQ channels sideband sign
+.include circuits/transconductor.sp
+.include circuits/joids_iq.sp
+
+.param emf = 8.944m
+.param fclk = 4G
+.param frf = 2.25G
+.param tclk = 20p
+.param trst = 0.3n
+.param rtap = 1m
+
+* supply and code
+VDD vdd 0 {vdd}
+VA0 aux0 0 0
+VA1 aux1 0 0
+VA2 aux2 0 {vdd}
+
+* 4 GHz clock with real edges behind 50 ohm
+VCP clk_src_p 0 PULSE(0 {vdd} 0 {tclk} {tclk} {0.5/fclk-tclk} {1/fclk})
+VCN clk_src_n 0 PULSE({vdd} 0 0 {tclk} {tclk} {0.5/fclk-tclk} {1/fclk})
+RCP clk_src_p clk_p 50
+RCN clk_src_n clk_n 50
+
+* Hold the divider set through the operating point and release it before the first clock edge
+* of the record, so that the phases start from one known state.
+VRST rst_src 0 PWL(0 {vdd} {trst} {vdd} {trst+tclk} 0)
+RRST rst_src lo_rst 50
+
+* RF source, 2 x 50 ohm, -40 dBm available, centre tap on vcm
+VRP rf_src_p tap SIN(0 {emf/2} {frf})
+VRN rf_src_n tap SIN(0 {-emf/2} {frf})
+RSP rf_src_p rf_p 50
+RSN rf_src_n rf_n 50
+RTAP tap vcm {rtap}
+
+XDUT rf_p rf_n vcm clk_p clk_n lo_rst aux0 aux1 aux2 out_i_p out_i_n out_q_p out_q_n vdd 0 joids_iq
+CLIP out_i_p 0 0.5p
+CLIN out_i_n 0 0.5p
+CLQP out_q_p 0 0.5p
+CLQN out_q_n 0 0.5p
+
+* Guess the baseband nodes near vcm, since a quad left open holds them through its keeper alone.
+.nodeset v(xdut.bb_i_p)=0.25 v(xdut.bb_i_n)=0.25 v(xdut.bb_q_p)=0.25 v(xdut.bb_q_n)=0.25
+
+.options method=gear reltol=1e-4
+.control
+set filetype=binary
+save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
+
+* run both channels
+* Five IF periods at a 5 ps step read the sign, which needs neither the long record nor the fine step.
+tran 5p 20n 0 5p
+write iq_sign.raw v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
+.endc
+.end
