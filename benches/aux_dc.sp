@@ -9,7 +9,8 @@ VA2 aux2 0 {bit2*vdd}
 .param bit0 = 0 bit1 = 0 bit2 = 0
 
 * bias, pairs, tails with ammeters, loads and CMFB as in the channel
-XBIAS pbias nbias vref vcm vdd 0 cgm_bias
+XBIAS pbias nbias vcm vdd 0 cgm_bias
+XREF pbias vref vdd 0 cm_reference
 XPAIRS in_p in_n out_p out_n tail_main tail_aux vdd ds_pairs
 XTAILS tail_main_src tail_aux_src aux0 aux1 aux2 pbias vdd 0 ds_tails
 VTAILM tail_main_src tail_main 0

@@ -9,7 +9,8 @@ XPAIRS bb_p bb_n out_p out_n tail_main tail_aux vdd ds_pairs
 XTAILS tail_main_src tail_aux_src aux0 aux1 aux2 pbias vdd vss ds_tails
 XLOADS out_p out_n vss ds_loads
 XCM out_p out_n sink_p sink_n vref nbias vdd vss cmfb
-XBIAS pbias nbias vref vcm vdd vss cgm_bias
+XBIAS pbias nbias vcm vdd vss cgm_bias
+XREF pbias vref vdd vss cm_reference
 
 * tail ammeters
 VTAILM tail_main_src tail_main 0

@@ -10,7 +10,8 @@ VDD vdd 0 {vdd}
 VA0 aux0 0 {bit0*vdd}
 VA1 aux1 0 {bit1*vdd}
 VA2 aux2 0 {bit2*vdd}
-XBIAS pbias nbias vref vcm vdd 0 cgm_bias
+XBIAS pbias nbias vcm vdd 0 cgm_bias
+XREF pbias vref vdd 0 cm_reference
 XGM bb_p bb_n out_p out_n aux0 aux1 aux2 pbias vdd 0 transconductor
 XCM out_p out_n out_p out_n vref nbias vdd 0 cmfb
 CLP out_p 0 0.5p

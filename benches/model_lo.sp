@@ -5,7 +5,7 @@ JOIDS LO buffer into the quad
 * buffer on its own supply so that its current can be read
 VDD vdd 0 {vdd}
 VDDLO vdd_lo 0 {vdd}
-XBIAS pbias nbias vref vcm vdd 0 cgm_bias
+XBIAS pbias nbias vcm vdd 0 cgm_bias
 
 * clock with real edges behind 50 ohm, as in the channel
 VCP clk_src_p 0 PULSE(0 {vdd} 0 {tclk} {tclk} {0.5/flo-tclk} {1/flo})

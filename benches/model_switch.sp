@@ -2,7 +2,7 @@ JOIDS mixer switch conductance
 
 * supply and the bias that sets vcm
 VDD vdd 0 {vdd}
-XBIAS pbias nbias vref vcm vdd 0 cgm_bias
+XBIAS pbias nbias vcm vdd 0 cgm_bias
 
 * one diagonal's gates swept, the other off
 VLOP lo_p 0 0

@@ -29,7 +29,7 @@ CLN out_n 0 0.5p
 .control
 save all @n.xdut.xtails.xtm.nsg13_lv_pmos[vdss] @n.xdut.xtails.xu2a.nsg13_lv_pmos[vdss]
 + @n.xdut.xcm.xmsink_p.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmsink_n.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmpref.nsg13_lv_pmos[vdss]
-+ @n.xdut.xcm.xmptail.nsg13_lv_pmos[vdss] @n.xdut.xbias.xmclamp.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp4.nsg13_lv_pmos[ids]
++ @n.xdut.xcm.xmptail.nsg13_lv_pmos[vdss] @n.xdut.xref.xmclamp.nsg13_lv_pmos[ids] @n.xdut.xref.xmp4.nsg13_lv_pmos[ids]
 + @n.xdut.xbias.xmspull.nsg13_lv_pmos[ids]
 run
 let last = length(time) - 1
@@ -74,7 +74,7 @@ echo "cmfb_tail_vds_v = $&cmfb_tail_vds"
 echo "cmfb_tail_margin_v = $&cmfb_tail_margin"
 
 * reference clamp and start-up pull-up
-let clamp_share = @n.xdut.xbias.xmclamp.nsg13_lv_pmos[ids][last]/@n.xdut.xbias.xmp4.nsg13_lv_pmos[ids][last]
+let clamp_share = @n.xdut.xref.xmclamp.nsg13_lv_pmos[ids][last]/@n.xdut.xref.xmp4.nsg13_lv_pmos[ids][last]
 let pullup_ua = 1e6*abs(@n.xdut.xbias.xmspull.nsg13_lv_pmos[ids][last])
 echo "clamp_share = $&clamp_share"
 echo "pullup_ua = $&pullup_ua"

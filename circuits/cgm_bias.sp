@@ -1,5 +1,5 @@
 * Constant-gm bias generator
-.subckt cgm_bias pbias nbias vref vcm vdd vss
+.subckt cgm_bias pbias nbias vcm vdd vss
 
 * Beta-multiplier core
 XMP1 gate_p gate_p vdd vdd sg13_lv_pmos w=7u l=0.65u ng=1               ; K = 4 against MP2
@@ -17,11 +17,6 @@ XMN2 nbias nbias vss vss sg13_lv_nmos w=8u l=2u ng=2                   ; bias di
 XMN3 pbias nbias vss vss sg13_lv_nmos w=8u l=2u ng=2                   ; copies the core current 1:1
 XMP3 pbias pbias vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4                ; tail type at the tail density, 2 uA/um, main tail is 56x
 
-* Replica branch for the CMFB reference
-XMP4 vref pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1                  ; tail type, about 12 uA at tt
-XRrep vref vss vss rppd w=1u l=215u                                    ; about 56 kOhm, sink share near a third at tt
-XMclamp vss vss vref vref sg13_lv_pmos w=6u l=0.5u ng=1                ; follows |Vth| of the pair, holds vref near 0.37 V at ff, 85 C, 1.08 V, takes 20 to 25% of XMP4 at tt, ss_hot and ff_cold, under 1% at ss_cold (oppoint)
-
 * Input common-mode divider
 XRtop vdd vcm vss rppd w=1u l=361u                                     ; 0.79 of VDD, about 10 uA
 XRbot vcm vss vss rppd w=1u l=96u                                      ; 0.21 of VDD
@@ -36,5 +31,4 @@ XMSkick gate_p sense vss vss sg13_lv_nmos w=1u l=0.5u ng=1             ; pulls t
 * Wire estimates
 Cwire_pbias pbias vss 50f                                              ; wire estimate, runs to ds_tails
 Cwire_nbias nbias vss 20f                                              ; wire estimate, runs to cmfb
-Cwire_vref vref vss 20f                                                ; wire estimate, runs to cmfb
 .ends cgm_bias

@@ -135,7 +135,7 @@ def subcircuits(*paths):
     return found
 
 
-LEAVES = ("lo_buffer", "mixer_quad", "rf_bias", "ds_pairs", "ds_tails", "ds_loads", "cmfb", "cgm_bias")
+LEAVES = ("lo_buffer", "mixer_quad", "rf_bias", "ds_pairs", "ds_tails", "ds_loads", "cmfb", "cm_reference", "cgm_bias")
 
 
 def flatten(cells, name, prefix="", nets=None):
