@@ -1,0 +1,131 @@
+* Quadrature LO: divide-by-two, four 25% phases and their buffers
+.subckt lo_quadrature clk_p clk_n lo_rst lo0 lo90 lo180 lo270 vdd vss
+* Phases at 2 GHz from a 4 GHz CMOS clock: lo0 is high for the first quarter of the LO period, lo90
+* the second, lo180 the third and lo270 the fourth, so lo90 lags lo0 by a quarter period.
+* lo_rst, active high, sets the divider: with it asserted, the clock parked high (clk_p high, clk_n
+* low) leaves lo0 high and the clock parked low leaves lo90 high, the other three phases low.
+* With lo_rst low and the clock running, the divider divides. Without the set, a holding latch has a
+* DC solution at its trip point that an operating point can find, leaving every phase near ground.
+
+* Divider: two differential clocked-inverter latches, clock devices at the rails and data devices
+* at the outputs. Master M = xm (xbm its complement) follows the slave while clk_p is high,
+* slave S = xbs (xs its complement) follows the master while clk_n is high; the crossed feedback
+* (xm from xbs, xbm from xs) makes it toggle. M and S are the LO's 0 and 90 degree square waves.
+XPCM1 M1_p clk_n vdd vdd sg13_lv_pmos w=4u l=0.13u          $ clock devices at the rails reach 5.5 GHz at ss_cold, at the outputs 4.5 GHz
+XPDM1 xm xbs M1_p vdd sg13_lv_pmos w=3u l=0.13u
+XNDM1 xm xbs M1_n vss sg13_lv_nmos w=1.5u l=0.13u
+XNCM1 M1_n clk_p vss vss sg13_lv_nmos w=2u l=0.13u
+XPCM2 M2_p clk_n vdd vdd sg13_lv_pmos w=4u l=0.13u
+XPDM2 xbm xs M2_p vdd sg13_lv_pmos w=3u l=0.13u
+XNDM2 xbm xs M2_n vss sg13_lv_nmos w=1.5u l=0.13u
+XNCM2 M2_n clk_p vss vss sg13_lv_nmos w=2u l=0.13u
+XPCS1 S1_p clk_p vdd vdd sg13_lv_pmos w=4u l=0.13u
+XPDS1 xs xm S1_p vdd sg13_lv_pmos w=3u l=0.13u
+XNDS1 xs xm S1_n vss sg13_lv_nmos w=1.5u l=0.13u
+XNCS1 S1_n clk_n vss vss sg13_lv_nmos w=2u l=0.13u
+XPCS2 S2_p clk_p vdd vdd sg13_lv_pmos w=4u l=0.13u
+XPDS2 xbs xbm S2_p vdd sg13_lv_pmos w=3u l=0.13u
+XNDS2 xbs xbm S2_n vss sg13_lv_nmos w=1.5u l=0.13u
+XNCS2 S2_n clk_n vss vss sg13_lv_nmos w=2u l=0.13u
+* keepers: minimum cross-coupled inverters, which hold a latch while its clocked inverters are off
+XPKM1 xbm xm vdd vdd sg13_lv_pmos w=0.2u l=0.13u            $ weak, so that the clocked inverters flip it at once
+XNKM1 xbm xm vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPKM2 xm xbm vdd vdd sg13_lv_pmos w=0.2u l=0.13u
+XNKM2 xm xbm vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPKS1 xbs xs vdd vdd sg13_lv_pmos w=0.2u l=0.13u
+XNKS1 xbs xs vss vss sg13_lv_nmos w=0.15u l=0.13u
+XPKS2 xs xbs vdd vdd sg13_lv_pmos w=0.2u l=0.13u
+XNKS2 xs xbs vss vss sg13_lv_nmos w=0.15u l=0.13u
+* set: each latch is forced only while it holds, so the set never fights a clocked inverter.
+* Master: xbm low (M high) while clk_n is high. Slave: xbs low (S low) while clk_p is high.
+* Parked high, the slave is set to S low and the master follows (M high): lo0. Parked low, the
+* master is set to M high and the slave follows (S high): lo90. Dummy stacks with their gates at vss
+* give xm and xs the same junctions as xbm and xbs.
+XNRM xbm lo_rst rm vss sg13_lv_nmos w=0.5u l=0.13u          $ beats the keeper's 0.2 um PMOS at every corner
+XNRMC rm clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+XNRMD xm vss rmd vss sg13_lv_nmos w=0.5u l=0.13u            $ dummy
+XNRMDC rmd clk_p vss vss sg13_lv_nmos w=0.5u l=0.13u        $ dummy
+XNRS xbs lo_rst rs vss sg13_lv_nmos w=0.5u l=0.13u
+XNRSC rs clk_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+XNRSD xs vss rsd vss sg13_lv_nmos w=0.5u l=0.13u            $ dummy
+XNRSDC rsd clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u        $ dummy
+
+* Isolation: four inverters a divider node, P/N 2 and growing about threefold, so that the divider
+* sees 0.9 um of gate and each NOR input gets sharp edges. The even count keeps each level, and
+* pairs of like stages cancel their rise and fall delays between the complementary signals.
+XPI1xm i1xm xm vdd vdd sg13_lv_pmos w=0.6u l=0.13u          $ first stage, the only load on the divider node
+XNI1xm i1xm xm vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPI2xm i2xm i1xm vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XNI2xm i2xm i1xm vss vss sg13_lv_nmos w=0.6u l=0.13u
+XPI3xm i3xm i2xm vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XNI3xm i3xm i2xm vss vss sg13_lv_nmos w=1.8u l=0.13u
+XPI4xm i4xm i3xm vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2   $ drives two NOR inputs
+XNI4xm i4xm i3xm vss vss sg13_lv_nmos w=4.8u l=0.13u
+XPI1xbm i1xbm xbm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNI1xbm i1xbm xbm vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPI2xbm i2xbm i1xbm vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XNI2xbm i2xbm i1xbm vss vss sg13_lv_nmos w=0.6u l=0.13u
+XPI3xbm i3xbm i2xbm vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XNI3xbm i3xbm i2xbm vss vss sg13_lv_nmos w=1.8u l=0.13u
+XPI4xbm i4xbm i3xbm vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+XNI4xbm i4xbm i3xbm vss vss sg13_lv_nmos w=4.8u l=0.13u
+XPI1xs i1xs xs vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNI1xs i1xs xs vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPI2xs i2xs i1xs vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XNI2xs i2xs i1xs vss vss sg13_lv_nmos w=0.6u l=0.13u
+XPI3xs i3xs i2xs vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XNI3xs i3xs i2xs vss vss sg13_lv_nmos w=1.8u l=0.13u
+XPI4xs i4xs i3xs vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+XNI4xs i4xs i3xs vss vss sg13_lv_nmos w=4.8u l=0.13u
+XPI1xbs i1xbs xbs vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNI1xbs i1xbs xbs vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPI2xbs i2xbs i1xbs vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XNI2xbs i2xbs i1xbs vss vss sg13_lv_nmos w=0.6u l=0.13u
+XPI3xbs i3xbs i2xbs vdd vdd sg13_lv_pmos w=3.6u l=0.13u
+XNI3xbs i3xbs i2xbs vss vss sg13_lv_nmos w=1.8u l=0.13u
+XPI4xbs i4xbs i3xbs vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
+XNI4xbs i4xbs i3xbs vss vss sg13_lv_nmos w=4.8u l=0.13u
+
+* NOR2 of adjacent phases and a two-stage buffer a phase. lo0 = NOR(S, Mb), lo90 = NOR(Mb, Sb),
+* lo180 = NOR(Sb, M), lo270 = NOR(M, S). The input that starts the pulse drives the PMOS next to
+* the output, the one that ends it the PMOS at vdd. The NOR is large against its load, because its
+* fast edges keep the phases' crossing level alike over the corners. The last stage's PMOS is weak
+* against its NMOS, which delays each rising edge against the falling edge of the phase before, so
+* that adjacent phases cross below the switches' threshold.
+* lo0
+XPG0a g0_i i4xbs vdd vdd sg13_lv_pmos w=12.6u l=0.13u ng=3  $ ends the pulse
+XPG0b g0 i4xbm g0_i vdd sg13_lv_pmos w=12.6u l=0.13u ng=3   $ starts the pulse
+XNG0a g0 i4xbs vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XNG0b g0 i4xbm vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XPB1_0 b0 g0 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2        $ P/N 2
+XNB1_0 b0 g0 vss vss sg13_lv_nmos w=5u l=0.13u
+XPB2_0 lo0 b0 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=5       $ drives two switch gates, 83 fF
+XNB2_0 lo0 b0 vss vss sg13_lv_nmos w=18u l=0.13u ng=4
+* lo90
+XPG90a g90_i i4xbm vdd vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
+XPG90b g90 i4xs g90_i vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
+XNG90a g90 i4xbm vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XNG90b g90 i4xs vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XPB1_90 b90 g90 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XNB1_90 b90 g90 vss vss sg13_lv_nmos w=5u l=0.13u
+XPB2_90 lo90 b90 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=5
+XNB2_90 lo90 b90 vss vss sg13_lv_nmos w=18u l=0.13u ng=4
+* lo180
+XPG180a g180_i i4xs vdd vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
+XPG180b g180 i4xm g180_i vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
+XNG180a g180 i4xs vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XNG180b g180 i4xm vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XPB1_180 b180 g180 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XNB1_180 b180 g180 vss vss sg13_lv_nmos w=5u l=0.13u
+XPB2_180 lo180 b180 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=5
+XNB2_180 lo180 b180 vss vss sg13_lv_nmos w=18u l=0.13u ng=4
+* lo270
+XPG270a g270_i i4xm vdd vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
+XPG270b g270 i4xbs g270_i vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
+XNG270a g270 i4xm vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XNG270b g270 i4xbs vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XPB1_270 b270 g270 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XNB1_270 b270 g270 vss vss sg13_lv_nmos w=5u l=0.13u
+XPB2_270 lo270 b270 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=5
+XNB2_270 lo270 b270 vss vss sg13_lv_nmos w=18u l=0.13u ng=4
+.ends lo_quadrature
