@@ -71,6 +71,7 @@ sim: deps layout model
 crossings: deps layout model
 	$(SIGNOFF) sim benches/crossings.toml oppoint startup cmfb_loop bandwidth twotone channel noise aux_dc \
 		--corner ff_hot_low,ss_bcs,ff_wcs -j 8
+	$(SIGNOFF) sim benches/crossings_iq.toml lo_phases divider_range --corner ff_hot_low,ss_bcs,ff_wcs -j 8
 
 # record and step study of the long transients, outside CI
 STUDY_RUN := build/signoff/joids.sim.channel+channel_ac+twotone+model
