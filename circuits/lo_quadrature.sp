@@ -89,41 +89,44 @@ XNI4xbs i4xbs i3xbs vss vss sg13_lv_nmos w=4.8u l=0.13u
 * NOR2 of adjacent phases and a two-stage buffer a phase. lo0 = NOR(S, Mb), lo90 = NOR(Mb, Sb),
 * lo180 = NOR(Sb, M), lo270 = NOR(M, S). The input that starts the pulse drives the PMOS next to
 * the output, the one that ends it the PMOS at vdd. The NOR is large against its load, because its
-* fast edges keep the phases' crossing level alike over the corners. The last stage's PMOS is weak
-* against its NMOS, which delays each rising edge against the falling edge of the phase before, so
-* that adjacent phases cross below the switches' threshold.
+* fast edges keep the phases' crossing level alike over the corners, and the NMOS of the start input
+* is larger than the other: the pulse starts only once that input has fallen near the NMOS threshold,
+* which raises the crossing where Vth is high (ss_cold) and lowers it where Vth is low (ff), as the
+* switches' threshold moves. The last stage's PMOS is weak against its NMOS, so that each rising
+* edge is slower than the falling edge of the phase before, and adjacent phases cross below the
+* switches' threshold at every corner.
 * lo0
-XPG0a g0_i i4xbs vdd vdd sg13_lv_pmos w=12.6u l=0.13u ng=3  $ ends the pulse
-XPG0b g0 i4xbm g0_i vdd sg13_lv_pmos w=12.6u l=0.13u ng=3   $ starts the pulse
-XNG0a g0 i4xbs vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
-XNG0b g0 i4xbm vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XPG0a g0_i i4xbs vdd vdd sg13_lv_pmos w=14.6u l=0.13u ng=3  $ ends the pulse
+XPG0b g0 i4xbm g0_i vdd sg13_lv_pmos w=14.6u l=0.13u ng=3   $ starts the pulse
+XNG0a g0 i4xbs vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2
+XNG0b g0 i4xbm vss vss sg13_lv_nmos w=12u l=0.13u ng=3      $ holds the pulse off until its start input falls near Vth
 XPB1_0 b0 g0 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2        $ P/N 2
 XNB1_0 b0 g0 vss vss sg13_lv_nmos w=5u l=0.13u
 XPB2_0 lo0 b0 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=5       $ drives two switch gates, 83 fF
 XNB2_0 lo0 b0 vss vss sg13_lv_nmos w=18u l=0.13u ng=4
 * lo90
-XPG90a g90_i i4xbm vdd vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
-XPG90b g90 i4xs g90_i vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
-XNG90a g90 i4xbm vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
-XNG90b g90 i4xs vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XPG90a g90_i i4xbm vdd vdd sg13_lv_pmos w=14.6u l=0.13u ng=3
+XPG90b g90 i4xs g90_i vdd sg13_lv_pmos w=14.6u l=0.13u ng=3
+XNG90a g90 i4xbm vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2
+XNG90b g90 i4xs vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 XPB1_90 b90 g90 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 XNB1_90 b90 g90 vss vss sg13_lv_nmos w=5u l=0.13u
 XPB2_90 lo90 b90 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=5
 XNB2_90 lo90 b90 vss vss sg13_lv_nmos w=18u l=0.13u ng=4
 * lo180
-XPG180a g180_i i4xs vdd vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
-XPG180b g180 i4xm g180_i vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
-XNG180a g180 i4xs vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
-XNG180b g180 i4xm vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XPG180a g180_i i4xs vdd vdd sg13_lv_pmos w=14.6u l=0.13u ng=3
+XPG180b g180 i4xm g180_i vdd sg13_lv_pmos w=14.6u l=0.13u ng=3
+XNG180a g180 i4xs vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2
+XNG180b g180 i4xm vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 XPB1_180 b180 g180 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 XNB1_180 b180 g180 vss vss sg13_lv_nmos w=5u l=0.13u
 XPB2_180 lo180 b180 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=5
 XNB2_180 lo180 b180 vss vss sg13_lv_nmos w=18u l=0.13u ng=4
 * lo270
-XPG270a g270_i i4xm vdd vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
-XPG270b g270 i4xbs g270_i vdd sg13_lv_pmos w=12.6u l=0.13u ng=3
-XNG270a g270 i4xm vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
-XNG270b g270 i4xbs vss vss sg13_lv_nmos w=5.3u l=0.13u ng=2
+XPG270a g270_i i4xm vdd vdd sg13_lv_pmos w=14.6u l=0.13u ng=3
+XPG270b g270 i4xbs g270_i vdd sg13_lv_pmos w=14.6u l=0.13u ng=3
+XNG270a g270 i4xm vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2
+XNG270b g270 i4xbs vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 XPB1_270 b270 g270 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 XNB1_270 b270 g270 vss vss sg13_lv_nmos w=5u l=0.13u
 XPB2_270 lo270 b270 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=5
