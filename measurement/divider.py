@@ -6,7 +6,7 @@ from . import rawfile
 from .bench import corner_vdd, guarded, report, run_folder
 from .lophases import PHASES, crossings
 
-# Each run of benches/divider_range.sp holds 40 clock periods; the last 16 (eight LO periods) are judged
+# Each run of benches/divider_range.sp holds 28 clock periods; the last 16 (eight LO periods) are judged
 JUDGED_PERIODS = 16
 # A quarter of the LO period (half a clock period) between successive phases, within this share of it
 SPACING_TOLERANCE = 0.25
