@@ -338,3 +338,64 @@ now gives the baseband nodes a nodeset of 0.25 V, and the model bench drops node
 model's copy of the deck, which has no such nodes. On a copy with the fault applied,
 ``signoff sim signoff/joids.toml model --corner ff_cold`` then printed a ``model_cg`` of 22.0 dB,
 and the clean model bench at tt printed the same figures as before the change.
+
+IQ mode
+-------
+
+Divider too slow with transmission-gate latches
+"""""""""""""""""""""""""""""""""""""""""""""""
+A first ``lo_quadrature`` with transmission-gate master-slave latches took about 100 ps a latch at
+ss_cold and stopped dividing below 4 GHz at the slow corners. Clocked-inverter latches replaced
+them. With the clock devices at the outputs the bare divider still stopped at 4.5 GHz at ss_cold,
+and with the clock devices at the rails it reaches 5.5 GHz there (``divider_range``).
+
+Quarter pulses lost in the gates
+""""""""""""""""""""""""""""""""
+Small NOR2 gates followed by two to four buffer stages lost the 125 ps pulses at ss_cold, and at
+tt above 4.5 GHz. Each divider node now drives a chain of four inverters that grows about
+threefold, into a large NOR2 and a two-stage buffer, which keeps the fanout of the pulse path low.
+
+Phase crossing moved against the switch threshold
+"""""""""""""""""""""""""""""""""""""""""""""""""
+With a moderate NOR2 the adjacent phases crossed at 0.44 VDD at ss_cold but at 0.61 VDD at
+ff_cold, where the switch threshold is lowest, so adjacent switches overlapped at ff and the gap
+was wide at ss. The NOR2 is now large against its load, and the NMOS of the input that starts a
+pulse is the larger one, so that a pulse starts only once that input has fallen near the NMOS
+threshold. The crossing then follows the threshold, at 0.41 to 0.46 VDD over the four corners of
+``signoff sim signoff/joids_iq.toml lo_phases`` and 0.37 to 0.46 VDD with the crossing corners.
+
+Parked phases read too early
+""""""""""""""""""""""""""""
+In the first working divider the master's set input was not gated by the clock and fought the
+clocked inverters, and the parked reads failed. The set is now gated so that it acts only on a
+latch that is holding. Only the keeper's 0.2 um PMOS then lifts the complementary node, which
+takes about 0.7 ns at tt, so ``lo_phases`` reads the parked levels 2 ns after the set.
+
+A dollar comment parsed as a model name
+"""""""""""""""""""""""""""""""""""""""
+A device line ending in ``ng=3$ comment`` was read as a subcircuit named after the comment's
+first word, because the netlist reader drops a ``$`` comment only after whitespace. Every ``$``
+comment now follows a space.
+
+Mismatch draws moved with the replica
+"""""""""""""""""""""""""""""""""""""
+The kit draws mismatch in the order in which the devices are expanded. Taking the reference
+replica out of ``cgm_bias`` into ``cm_reference`` hands new draws to the bias generator's devices,
+so the I channel's mismatch rows moved although its nominal figures did not. In
+``signoff sim signoff/joids.toml aux_dc`` the lowest sample of the predicted OIP3 gain went from
+10.04 to 10.10 dB at tt and from 8.20 to 8.50 dB at ss_cold, and the worst IIP2 at ss_cold from
++32.9 to +32.75 dBm. The old cells with the replica moved to the end of ``cgm_bias`` give the new
+figures exactly, which shows that the order alone moved them. No order of a separate leaf can
+restore the old draws.
+
+Image rejection set by the divider's matching
+"""""""""""""""""""""""""""""""""""""""""""""
+In the first image-rejection run the LO phase error carried almost all of the rejection, with a
+sigma of 1.7 deg against 0.012 deg for the baseband phase difference. Scratch runs that kept the
+mismatch of one group of ``lo_quadrature`` at a time gave an rms phase error of 1.21 deg from the
+minimum-size latches, 0.66 deg from the NOR2 gates and 0.53 deg from the buffers.
+A latch with three times the area would take about a third more of the divider's share of the LO
+power, while ``iq_channel`` at tt reads 11.84 mW against the IQ mode's 12 mW, so the divider is
+kept as it is. The row of 30 dB holds (31.2 dB at the worst of 30 samples in
+``signoff sim signoff/joids_iq.toml image --corner tt``), and the aim of 35 dB is listed in
+``signoff/pending``.
