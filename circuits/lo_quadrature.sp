@@ -1,11 +1,8 @@
-* Quadrature LO: divide-by-two, four 25% phases and their buffers
+* Quadrature LO
 .subckt lo_quadrature clk_p clk_n lo_rst lo0 lo90 lo180 lo270 vdd vss
-* Phases at 2 GHz from a 4 GHz CMOS clock: lo0 is high for the first quarter of the LO period, lo90
-* the second, lo180 the third and lo270 the fourth, so lo90 lags lo0 by a quarter period.
-* lo_rst, active high, sets the divider: with it asserted, the clock parked high (clk_p high, clk_n
-* low) leaves lo0 high and the clock parked low leaves lo90 high, the other three phases low.
-* With lo_rst low and the clock running, the divider divides. Without the set, a holding latch has a
-* DC solution at its trip point that an operating point can find, leaving every phase near ground.
+* Assert lo_rst whenever the clock is parked. A holding latch also has a DC solution at its trip
+* point, which an operating point can find with every phase near ground. With the set, clk_p parked
+* high leaves lo0 high and clk_p parked low leaves lo90 high.
 
 * Divider: two differential clocked-inverter latches, clock devices at the rails and data devices
 * at the outputs. Master M = xm (xbm its complement) follows the slave while clk_p is high,

@@ -204,3 +204,21 @@ over the product at 10 mV a tone, against the bench's limit of 20 dB, so 10 ns o
 fail it. A 3 ps step moves the transistors' intercept by more than a tenth of the margin of the
 model's in-band row (1 dB, 0.49 dB used) and saves 18% of one bench at tt.
 
+
+IQ mode
+-------
+
+``iq_channel`` takes the channel's record and step, ``tran 2p 60n 0 2p`` with the window from 10 to
+60 ns, because its IF, LO and RF tone are those of the channel and one 50 ns IF period is again the
+shortest coherent window. It saves only the nodes that ``measurement/iq.py`` reads.
+
+``iq_sign`` reads only the sign of the Q-to-I phase, so its tone sits 250 MHz above the LO, where
+a window of three IF periods (8 to 20 ns) holds whole cycles of the IF, the LO and the RF tone, and
+it runs at a 5 ps step. At tt it read 89.96 deg, against 90.01 deg from ``iq_channel`` with the full
+record and the 2 ps step, and the row's band is 45 deg wide on either side.
+
+The image-rejection deck runs the divider for 3.3 ns at 2 ps and reads four LO periods from 1.3 ns.
+On one mismatch sample, a 5 ps step moved the LO phase error by 0.02 deg (0.27 dB of rejection)
+against a 0.5 ps step, and 2 ps moved it by 0.0003 deg. The script refuses a record whose LO
+phase differs by more than 0.2 deg between the two halves of its window, which shows that the
+divider has settled.

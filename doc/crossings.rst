@@ -142,3 +142,52 @@ of those that the release design gave. The auxiliary pair's headroom still misse
 ff_hot_low by 9 mV at code 4, and it stays listed in ``signoff/pending`` as
 ``crossing_ff_hot_low``, out of reach after four recorded designs (design failures). The worst
 IIP2 sample misses the +40 dBm aim at every crossing, as it does at the sign-off corners.
+
+IQ mode
+-------
+
+``make crossings`` also runs the LO cell's benches of the IQ mode on ``benches/crossings_iq.toml``,
+which includes ``signoff/joids_iq.toml`` and adds the same three corners. The figures below come
+from ``signoff sim benches/crossings_iq.toml lo_phases divider_range --corner
+ff_hot_low,ss_bcs,ff_wcs`` of 2026-12-24 on the design of the IQ run, with ``mixer_quad``
+extracted as the quads' gate load. The I channel's part of ``make crossings`` was not rerun for
+the IQ mode, whose changes to the I channel move only the order of its bias devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - Switch threshold (VDD)
+     - 0.455
+     - 0.569
+     - 0.472
+   * - Level at which adjacent phases cross (VDD)
+     - 0.365
+     - 0.463
+     - 0.403
+   * - Threshold less crossing, at least 0 (V)
+     - 0.098
+     - 0.127
+     - 0.083
+   * - Gap, at most 25 ps (ps)
+     - 6.8
+     - 9.0
+     - 4.2
+   * - Slowest 10-90% edge at the quad gates (ps)
+     - 45.4
+     - 49.6
+     - 37.7
+   * - LO cell's power (mW)
+     - 4.19
+     - 4.86
+     - 5.25
+   * - Highest clock at which the divider divides, at least 5 GHz (GHz)
+     - 8 (top of the list)
+     - 7.5
+     - 8 (top of the list)
+
+The divider divides at every step of the bench's list, up to 8 GHz, at ff, 85 C and 1.08 V, and
+the parked phases meet their row at all three crossings.

@@ -12,7 +12,9 @@ not the full channel with the model in it. S1 to S9 come from the review of the 
 channel, which read its netlists, logs and waveforms and the model bench's run folders and ran
 scratch decks at tt, ss_cold and ff_cold. T1 to T3 come from the review of the drawn RF path,
 which timed the clean-clone sign-off and ran the channel with the schematics and with the drawn
-cells side by side.
+cells side by side. Q1 to Q5 come from the review of the IQ mode's plan, which worked hand
+calculations and ran scratch decks of a plain static divider, the LO buffer into one quad, the
+bias generator with one and two reference dividers, and two quads driven by 50% and 25% phases.
 
 A result names the run that made it. "Release run" is ``signoff run signoff/joids.toml`` of
 2026-12-23 on the design released before ``mixer_quad`` and ``lo_buffer`` were drawn, with
@@ -21,8 +23,9 @@ A result names the run that made it. "Release run" is ``signoff run signoff/joid
 configuration in ``signoff/``, made by ``.ci/run`` on a clean clone on 2026-12-23, at the four
 corners of the sign-off configuration, with ``ds_pairs`` (then 220 fingers of 10 um),
 ``mixer_quad`` and ``lo_buffer`` extracted from their layouts and every other cell from its
-schematic. "Run of 2026-12-24" is the same on the design as committed here, with ``ds_pairs``
-redrawn with 13 um fingers and the shortened transients. "Crossing run" is ``make crossings`` on the release design, whose figures are in
+schematic. "Run of 2026-12-24" is the same on the design before the IQ mode, with ``ds_pairs``
+redrawn with 13 um fingers and the shortened transients. "IQ run" is the same on the design as
+committed here, which adds the IQ mode and its configuration ``signoff/joids_iq.toml``. "Crossing run" is ``make crossings`` on the release design, whose figures are in
 ``doc/crossings.rst``.
 
 .. list-table::
@@ -407,4 +410,56 @@ redrawn with 13 um fingers and the shortened transients. "Crossing run" is ``mak
      - Run of 2026-12-24: ``lo_extra_inverter`` failed ``model_cg`` at every corner with 13.1 to
        22.0 dB, and ``lo_delay_pair`` failed ``model_phase`` at every corner with 27 to 64 deg
        while ``model_cg`` read 0.03 to 0.08 dB. The faults check took 419 s.
-
+   * - Q1
+     - A parked clock gives a holding static latch a DC solution at its trip point, which the
+       operating point can find without a warning, with every phase near ground and both quads
+       open.
+     - high
+     - ``lo_quadrature`` has a static set input ``lo_rst``, gated so that it acts only on the
+       latch that is holding. With it asserted, the clock parked high leaves lo0 high and the
+       clock parked low leaves lo90 high. Every IQ bench asserts it at the start, and the
+       image-rejection deck runs one operating point for each channel.
+     - Rows ``lo_park_chosen`` (at least 0.95 VDD) and ``lo_park_others`` (at most 0.05 VDD) at
+       every corner, read from a transient 2 ns after the set; the image-rejection deck refuses
+       a sample whose parked phases are not so.
+     - IQ run: the chosen phase at 1.00 VDD and the others at most 6e-8 VDD at every corner. All
+       30 image-rejection samples parked as required.
+   * - Q2
+     - The LO power budget left out the buffers' own capacitance, and a 40 ps edge would take the
+       IQ mode past 12 mW.
+     - high
+     - The LO's edges are held at about 60 ps at ss_cold by the gap, and the IQ power has a row
+       at tt.
+     - Row ``iq_power`` at tt (at most 12 mW); ``lo_phases`` prints edges, overlap, gap and the
+       LO's own power at every corner.
+     - IQ run: 11.84 mW at tt, of which the LO cell takes 5.03 mW (the plan had 4.2). The slowest
+       edge is 57.6 ps at ss_cold and 63.6 ps at ss_hot, the gap 3.6 to 19.7 ps and the overlap
+       margin 97 mV or more.
+   * - Q3
+     - The 25% LO raises the gain over the source EMF by about 2.5 dB but the gain from the pins by
+       only 0.2 to 0.6 dB.
+     - medium
+     - The aim at the worst corner is 12.5 dB from the pins, and the gain over the EMF is printed
+       beside it.
+     - ``iq_channel`` prints both gains of each channel at every corner; rows ``iq_cg_i`` and
+       ``iq_cg_q`` (at least 8 dB) and stretch rows at 12.5 dB.
+     - IQ run: from the pins 13.71 dB at tt and 12.83 dB at the worst corner (ss_hot), over the EMF
+       12.92 and 12.33 dB. The I channel reads 13.63 and 10.59 dB at tt in the same run.
+   * - Q4
+     - The full IQ transient is too long to rerun at every corner for a planted fault.
+     - high
+     - The swapped-LO fault is aimed at ``iq_sign``, a 20 ns transient with the tone 250 MHz above
+       the LO at a 5 ps step. ``iq_channel`` keeps the I channel's 60 ns record and saves only the
+       nodes that the script reads.
+     - Fault ``iq_swapped_lo`` (``spec:iq_sign``); the run times in the README.
+     - IQ run: ``iq_swapped_lo`` failed ``iq_sign`` at every corner with -90.07 to -90.00 deg, in
+       113 s. ``iq_channel`` took 363 to 380 s a corner and ``iq_sign`` 76 to 123 s.
+   * - Q5
+     - Two CMFB reference dividers on one replica pull vref down by 32 mV at tt and 65 mV at
+       ss_cold.
+     - medium
+     - ``cm_reference`` is its own leaf, one for each CMFB, in ``joids_i`` too.
+     - ``iq_channel`` prints each channel's output common mode against its own vref; the I
+       channel's rows at every corner.
+     - IQ run: each channel's output common mode within 2.2 to 2.8 mV of its own vref at every
+       corner, vref 0.4103 V at tt as in the I channel. Every row of the I channel held.

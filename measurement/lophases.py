@@ -50,29 +50,27 @@ def crossings(time, value, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def spans(starts, ends):
+    """Time from each start to the first end after it, for starts that have one."""
+    found = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            found.append(later[0] - start)
+    return np.array(found)
+
+
 def edge_times(time, value, vdd, rising):
     """10-90% times of every whole edge of one direction."""
     low, high = 0.1 * vdd, 0.9 * vdd
     starts = crossings(time, value, low if rising else high, rising)
     ends = crossings(time, value, high if rising else low, rising)
-    edges = []
-    for start in starts:
-        later = ends[ends > start]
-        if later.size:
-            edges.append(later[0] - start)
-    return np.array(edges)
+    return spans(starts, ends)
 
 
 def runs_below(time, value, level):
     """Lengths of the whole intervals in which a waveform stays below a level."""
-    falls = crossings(time, value, level, False)
-    rises = crossings(time, value, level, True)
-    found = []
-    for fall in falls:
-        later = rises[rises > fall]
-        if later.size:
-            found.append(later[0] - fall)
-    return np.array(found)
+    return spans(crossings(time, value, level, False), crossings(time, value, level, True))
 
 
 def resample(plot, names, start, stop):

@@ -6,7 +6,8 @@ mixer works in voltage mode into the gates of a PMOS transconductor. A cross-cou
 PMOS pair, biased at a small fraction of the main current, cancels the main pair's third-order
 gm term (derivative superposition), and a static 3-bit code sets its current. Resistive loads
 set the gain, a CMFB loop holds the output common mode, and a constant-gm generator biases the
-pairs. The IP has no clocked logic.
+pairs. The IP has no clocked logic. The same cells also form `joids_iq`, a quadrature receiver
+whose two channels take a 25% LO from a 4 GHz clock (IQ mode, below).
 
 ```
  clk_p/clk_n --> [lo_buffer] --lo_p/lo_n--+
@@ -15,7 +16,8 @@ pairs. The IP has no clocked logic.
              |                                                  ^    ^          |
         [rf_bias]                           aux[2:0] --> [ds_tails]  [ds_loads]   [cmfb]
              |                                                  ^                     ^
-            vcm <--------------------------------------------- [cgm_bias] --pbias, nbias, vref
+            vcm <--------------------------------------------- [cgm_bias] --pbias, nbias
+                                                                   [cm_reference] --vref to cmfb
 ```
 
 The transconductor core `ds_pairs`, the mixer quad `mixer_quad` and the LO buffer `lo_buffer` are
@@ -27,12 +29,18 @@ simulations. `doc/datasheet.rst` is the page to read before you choose the IP.
 ## Results
 
 Every figure in this section comes from the sign-off run of the design as committed here, made by
-`.ci/run` on a clean clone of commit 6849991 on 2026-12-24 (`signoff run` on every configuration in
+`.ci/run` on a clean clone of commit ae098fe on 2026-12-24 (`signoff run` on every configuration in
 `signoff/`), at the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C;
-ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). The commit after it changed only documents. The
-run before it, of d88fc14, printed the same figures. Its last lines were `SIGNOFF PASS` for `ds_pairs`, `mixer_quad`,
-`lo_buffer` and `joids`, with all 23 rows of the channel's specification check met and all 3
-planted faults caught, so the channel is signed off. The source of a figure is "extracted" where `ds_pairs`, `mixer_quad` and `lo_buffer` come from their layouts and the rest
+ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). The commits after it changed only documents and
+the comments of `lo_quadrature`. Its last lines were `SIGNOFF PASS` for `ds_pairs`, `joids_iq`,
+`lo_buffer`, `mixer_quad` and `joids`, with all 23 rows of the channel's specification check met
+and all 3 planted faults caught, so the channel is signed off. Against the run of 6849991, before
+the IQ mode, every nominal figure of the channel is the same apart from the model's in-band
+IIP3, which moved from +10.1 to +10.3 dBm at tt and from +3.4 to +3.3 dBm at ss_cold. The only
+change to the channel's netlists is that the CMFB reference left `cgm_bias` for `cm_reference`,
+which reorders the same devices, and no other cause of that move has been looked for. The
+mismatch rows moved more, because the kit draws mismatch in the order of the devices (design
+failures). The source of a figure is "extracted" where `ds_pairs`, `mixer_quad` and `lo_buffer` come from their layouts and the rest
 from schematics, and "model" where it comes from the Verilog-A model fitted at that corner.
 
 | Row | Limit | tt | Worst (corner) | Status | Source |
@@ -47,7 +55,7 @@ from schematics, and "model" where it comes from the Verilog-A model fitted at t
 | Main tail current after a 1 us and a 100 us ramp | at least 100 uA | 2617 uA | 1553 uA (ss_cold) | met | extracted |
 | Output offset sigma, 30 mismatch samples (stretch) | at most 8 mV | 1.87 mV (mean -0.07 mV) | | met | extracted |
 | Model against transistors, conversion gain | at most 0.5 dB | 0.00 dB | 0.05 dB (ss_cold) | met | model against extracted |
-| In-band IIP3 at the best code (stretch) | at least +1 dBm | +10.1 dBm | +3.4 dBm (ss_cold) | met | model |
+| In-band IIP3 at the best code (stretch) | at least +1 dBm | +10.3 dBm | +3.3 dBm (ss_cold) | met | model |
 
 Noise and power are rows at tt alone. Their figures at the other corners come from the same run,
 where the channel bench and a printed-only noise row run at every corner. The gain, bandwidth,
@@ -66,7 +74,7 @@ of them come from the extracted cells, and the model rows from the model against
 | Conversion gain with a 10 pF coupled source | at least 8 dB | 13.65 dB | 12.44 dB (ss_hot) |
 | Pins' DC error against vcm, coupled source | at most 10 mV | 0.007 mV | 0.015 mV (ff_cold) |
 | OIP3 gain predicted from the DC sweep at the best code | at least 4.5 dB | 12.2 dB | 10.2 dB (ff_cold) |
-| The same, lowest of 30 mismatch samples at tt and at ss_cold | at least 4 dB | 10.0 dB | 8.2 dB (ss_cold) |
+| The same, lowest of 30 mismatch samples at tt and at ss_cold | at least 4 dB | 10.1 dB | 8.5 dB (ss_cold) |
 | Model's IF phase against the transistors' | at most 5 deg | 2.3 deg | 3.0 deg (ss_hot) |
 | Model's vector error | at most 6% | 4.1% | 5.4% (ss_hot) |
 | Model's output over source EMF against the transistors' | at most 0.5 dB | 0.07 dB | 0.12 dB (ss_hot) |
@@ -98,7 +106,7 @@ rows among them gate nothing.
 
 | Figure | Aim | tt | Worst (corner) | Source |
 |---|---|---|---|---|
-| IIP2 at the best code, worst of 30 mismatch samples (stretch) | at least +40 dBm | +37.9 dBm | +32.9 dBm (ss_cold) | extracted, DC sweep |
+| IIP2 at the best code, worst of 30 mismatch samples (stretch) | at least +40 dBm | +37.9 dBm | +32.7 dBm (ss_cold) | extracted, DC sweep |
 | IIP2 at the best code, median of 30 samples | | +47.4 dBm | +46.2 dBm (ss_cold) | extracted, DC sweep |
 | IIP2 with the auxiliary pair off, worst of 30 samples | | +44.7 dBm | +46.9 dBm at ss_cold | extracted, DC sweep |
 | 2xLO common mode at the pins, into one 50 ohm pin (stretch) | at most -55 dBm | -44.7 dBm | -42.1 dBm (ss_hot) | extracted |
@@ -110,7 +118,7 @@ rows among them gate nothing.
 IIP2 is taken from the second-order term of the DC sweep at each sample's best code and referred
 to the source through the hold-mode mixer's 2/pi, so it reads about 0.7 dB high against the
 channel's own 0.69 of the EMF at the baseband. The stretch IIP2 row is held on every sample, and
-its companion row on the mean of the samples' dBm (47.9 dBm at ss_cold), because the sign-off has
+its companion row on the mean of the samples' dBm (47.7 dBm at ss_cold), because the sign-off has
 no median statistic. The median is computed from the same samples' printed figures. The
 auxiliary pair lowers the worst IIP2 by 7 dB at tt and by 14 dB at ss_cold. The LO's differential
 leakage comes from the asymmetry of the drawn cells alone, because the channel bench runs no
@@ -147,9 +155,9 @@ output as a phasor.
 
 | Corner | cg, transistors | cg, model | Gain from the EMF, transistors | model | Phase error | Vector error | LO delay, transistors | model | Noise, model (transistors) | Best code | In-band IIP3 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 13.63 dB | 13.62 dB | 10.59 dB | 10.53 dB | +2.3 deg | 4.1% | 169 ps | 170 ps | 3.40 (3.40) nV/rtHz | 2 | +10.1 dBm |
+| tt | 13.63 dB | 13.62 dB | 10.59 dB | 10.53 dB | +2.3 deg | 4.1% | 169 ps | 170 ps | 3.40 (3.40) nV/rtHz | 2 | +10.3 dBm |
 | ss_hot | 12.42 dB | 12.37 dB | 10.59 dB | 10.47 dB | +3.0 deg | 5.4% | 261 ps | 262 ps | 3.97 (3.98) nV/rtHz | 4 | +8.7 dBm |
-| ss_cold | 13.02 dB | 12.97 dB | 11.19 dB | 11.09 dB | +2.5 deg | 4.6% | 259 ps | 260 ps | 3.06 (3.06) nV/rtHz | 1 | +3.4 dBm |
+| ss_cold | 13.02 dB | 12.97 dB | 11.19 dB | 11.09 dB | +2.5 deg | 4.6% | 259 ps | 260 ps | 3.06 (3.06) nV/rtHz | 1 | +3.3 dBm |
 | ff_cold | 14.80 dB | 14.81 dB | 10.87 dB | 10.84 dB | +1.5 deg | 2.7% | 114 ps | 115 ps | 2.83 (2.83) nV/rtHz | 1 | +6.2 dBm |
 
 The model's LO path is four stages of a logistic and a lag, fitted to the rising and falling
@@ -172,12 +180,95 @@ the best code for small signals (a tone of 20 mV of EMF or less), where the cubi
 The other items in `signoff/pending` are the auxiliary pair's headroom at the crossing corner
 ff_hot_low (9 mV short at code 4 in `make crossings` of the design before `ds_pairs` was redrawn,
 out of reach after four recorded designs; the crossings have not been rerun since), the three missed
-stretch figures above, and a tool row: the sign-off's values table names every row "schematic",
+stretch figures above, the IQ mode's image-rejection aim (IQ mode, below), and a tool row: the sign-off's values table names every row "schematic",
 while each run folder's `cells.spice` holds the drawn cells as extracted, which the datasheet
 script reads instead. The design review and its coverage are in `doc/design_review.rst`, each
 failure met while designing is in `doc/design_failures.rst`, the crossing corners are in
 `doc/crossings.rst`, and the records and steps of the long transients are in
 `doc/bench_settings.rst`.
+
+## IQ mode
+
+`joids_iq` is the quadrature receiver built from the same cells. Its two channels share the RF
+pins, and `lo_quadrature` drives them with four non-overlapping 25% phases at 2 GHz, which a
+static divide-by-two makes from a 4 GHz clock. With a 25% LO the pins see exactly one baseband
+capacitor pair at every instant, so the I and Q quads do not load each other. The Q quad takes
+lo270 on its lo_p, so that Q lags I by 90 degrees at the baseband for a tone above the LO (I + jQ
+at a positive IF). Each CMFB has its own `cm_reference`, so that both channels sit at the I
+channel's operating point, and a `bb_keeper` of two 30 kOhm rppd holds each channel's gates at vcm
+while its quad is open. `joids_i` with its 50% `lo_buffer` stays the I-only mode.
+
+```
+ clk_p/clk_n (4 GHz), lo_rst --> [lo_quadrature] --lo0, lo180--> [mixer_quad I] --bb_i--> [transconductor I] --out_i_p/n
+                                                 --lo270, lo90--> [mixer_quad Q] --bb_q--> [transconductor Q] --out_q_p/n
+ rf_p/rf_n --+---------------------------------------------------> both quads    [bb_keeper] on each bb pair
+        [rf_bias]   [cgm_bias] shared   [cm_reference] + [cmfb] for each channel   one auxiliary code for both
+```
+
+| Port | Direction | Level |
+|---|---|---|
+| rf_p, rf_n | in | RF pins, DC at vcm through the internal 5 kOhm bias resistors |
+| vcm | out | 0.21 VDD, return for the source's centre tap, which must carry no DC |
+| clk_p, clk_n | in | CMOS clock at twice the LO, 0 to VDD, complementary; divides up to 5.5 GHz at the slow corners |
+| lo_rst | in | static set of the divider, active high; hold it high at power-up and release it with the clock running |
+| aux0, aux1, aux2 | in | static CMOS code of the auxiliary current, shared by both channels |
+| out_i_p, out_i_n | out | I baseband, 0.5 pF each |
+| out_q_p, out_q_n | out | Q baseband, lagging I by 90 degrees for a tone above the LO, 0.5 pF each |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+With `lo_rst` asserted and the clock parked, the divider holds one state: clk_p high leaves lo0
+high, and clk_p low leaves lo90 high, so one diagonal of one quad conducts and the other quad is
+open. Without the set, the divider can rest at its latches' trip point with every phase low.
+
+To simulate both IQ channels at the typical corner:
+
+    make sim CONFIG=signoff/joids_iq.toml BENCH=iq_channel
+
+### IQ results
+
+The configuration `signoff/joids_iq.toml` holds the IQ mode's rows, which are the project's own and
+not the specification's. It repeats the four corners of the channel's configuration and simulates
+`ds_pairs` and `mixer_quad` from their layouts (extracted, capacitance only) and the other cells from
+their schematics. Every figure below comes from the same clean-clone run as the I channel's results above.
+
+| Row | Limit | tt | Worst (corner) | Status | Source |
+|---|---|---|---|---|---|
+| Conversion gain of the I channel, pins to baseband, -40 dBm | at least 8 dB | 13.71 dB | 12.83 dB (ss_hot) | met, and the 12.5 dB aim too | extracted |
+| Conversion gain of the Q channel, pins to baseband | at least 8 dB | 13.71 dB | 12.84 dB (ss_hot) | met, and the 12.5 dB aim too | extracted |
+| Gain over the source EMF, I and Q (printed) | | 12.92 dB | 12.33 dB (ss_hot) | | extracted |
+| Phase by which Q lags I at the 20 MHz IF | 88 to 92 deg | 90.01 deg | 89.99 deg (ss_cold) | met | extracted |
+| Gain difference of the channels | at most 0.2 dB | 0.0005 dB | 0.0033 dB (ss_hot) | met | extracted |
+| Power of both channels with the divider and the LO buffers, tt | at most 12 mW | 11.84 mW | 14.93 mW at ff_cold (printed) | met | extracted |
+| Q lags I for a tone 250 MHz above the LO (`iq_sign`) | 45 to 135 deg | 90.00 deg | 89.93 deg (ss_hot) | met | extracted |
+| Image rejection, worst of 30 mismatch samples at tt | at least 30 dB, aim 35 dB | 31.2 dB (median 42.1 dB) | | met, aim missed | extracted |
+| Switch threshold less the level at which adjacent phases cross | at least 0 V | 0.103 V | 0.097 V (ff_cold) | met | schematic LO, extracted quads |
+| Gap, all four phases below the switch threshold | at most 25 ps | 6.2 ps | 19.7 ps (ss_cold) | met | schematic LO, extracted quads |
+| Parked phases with lo_rst, chosen phase and the highest other | at least 0.95 and at most 0.05 VDD | 1.00 and 3e-8 VDD | 1.00 and 6e-8 VDD (ss_hot) | met | schematic LO, extracted quads |
+| Highest clock at which the divider divides, 4 to 8 GHz in 0.5 GHz steps | at least 5 GHz | 8 GHz (top of the list) | 5.5 GHz (ss_hot, ss_cold) | met | schematic LO, extracted quads |
+
+The I channel's static benches (bandwidth, noise, two-tone, offset, CMFB loop and operating
+point) are not repeated in the IQ mode. Both IQ channels are made of the same cells as `joids_i`,
+and `iq_channel` shows that each sits at the same operating point: its output common mode is
+within 2.2 to 2.8 mV of its own vref at every corner, as in the I channel, and vref itself matches the I
+channel's at each corner within 5 uV (0.4103 V at tt, 0.3531 V at ss_cold). Their figures therefore hold for both channels.
+
+The 25% LO raises the gain over the source EMF against the I channel at tt by 2.3 dB (12.92
+against 10.59 dB), but the gain from the pins, as the specification defines conversion gain, by
+only 0.08 dB (13.71 against 13.63 dB). The held basebands drive the pins harder, so the pins carry
+0.91 of the EMF in the IQ mode against 0.70 in the I channel. The pins' differential input impedance
+at the RF tone is 271 - j498 ohm at tt, about 1.19 kOhm in parallel with the pins' capacitance, so
+S11 against the 2 x 50 ohm source is only -1.4 dB (printed, no row). An IQ receiver built on it
+needs an LNA or a match in front.
+
+`lo_phases` reads the LO cell's own power as 5.03 mW at tt, above the 4.2 mW of the plan, which
+leaves the IQ mode 0.16 mW under its 12 mW row. The NOR2 gates are large against their load,
+because their fast edges hold the phases' crossing level below the switch threshold at every
+corner. The first cut's smaller NOR2 took 0.3 mW less, but in `signoff sim` runs of `lo_phases`
+it left 25 mV of overlap margin at ff_cold and 17 mV at the crossing corner ff_wcs.
+The image rejection is set almost entirely by the LO's quarter-period error under mismatch
+(sigma 1.45 deg, against 0.013 deg from the two basebands), most of it from the divider's
+minimum-size latches. Larger latches would buy the 35 dB aim with power that the 12 mW row cannot
+spare, so the aim is listed in `signoff/pending`.
 
 ## Use
 
@@ -234,27 +325,42 @@ A static clock with clk_p high and clk_n low parks the mixer with one diagonal o
 
 | Bench | Analysis | Alone at tt | At tt in the sign-off run |
 |---|---|---|---|
-| channel | transient of 60 ns at 2 ps, LO 2 GHz, RF 2.02 GHz, FFT of pins and output | 133 s | 253 s |
-| channel_ac | the same with a capacitively coupled source | 145 s | 130 s |
-| twotone | transients of 1.1 us at 0.5 ns, codes 0 to 7 at 2 and 4 mV a tone in two decks, and a linear-network floor | 65 s | 75 s |
+| channel | transient of 60 ns at 2 ps, LO 2 GHz, RF 2.02 GHz, FFT of pins and output | 133 s | 259 s |
+| channel_ac | the same with a capacitively coupled source | 145 s | 145 s |
+| twotone | transients of 1.1 us at 0.5 ns, codes 0 to 7 at 2 and 4 mV a tone in two decks, and a linear-network floor | 65 s | 99 s |
 | bandwidth | AC, clock parked | 4 s | 1 s |
-| noise | .noise, clock parked, and the five largest contributors | 5 s | 3 s |
+| noise | .noise, clock parked, and the five largest contributors | 5 s | 2 s |
 | cmfb_loop | AC, Tian's two injections at the sink drains | 5 s | 3 s |
 | startup | supply ramps of 1 us and 100 us | 7 s | 5 s |
-| offset | ramp and settle, 30 mismatch samples | 16 s | 38 s |
-| oppoint | ramp and settle, headroom of tails, pairs, sinks and the error amplifier | 6 s | 3 s |
-| aux_dc | DC sweep of the baseband at every code, and 30 mismatch samples | 28 s | 56 s |
-| model | block runs, fit, OpenVAF, model and transistor channel, phasor comparison, model two-tone and noise | 131 s | 232 s |
-| model_inband | at tt alone: block runs and fit, then transistor and model in-band two tones at code 0 | 299 s | 275 s |
+| offset | ramp and settle, 30 mismatch samples | 16 s | 44 s |
+| oppoint | ramp and settle, headroom of tails, pairs, sinks and the error amplifier | 6 s | 2 s |
+| aux_dc | DC sweep of the baseband at every code, and 30 mismatch samples | 28 s | 61 s |
+| model | block runs, fit, OpenVAF, model and transistor channel, phasor comparison, model two-tone and noise | 131 s | 220 s |
+| model_inband | at tt alone: block runs and fit, then transistor and model in-band two tones at code 0 | 299 s | 301 s |
+| iq_channel (IQ) | transient of 60 ns at 2 ps, clock 4 GHz, RF 2.02 GHz, FFT of pins and both outputs | 362 s | 367 s |
+| iq_sign (IQ) | transient of 20 ns at 5 ps, RF 2.25 GHz, phase of Q against I | 76 s | 92 s |
+| lo_phases (IQ) | switch threshold sweep, and 10.6 ns of the LO cell into both quads, running and parked each way | 30 s | 27 s |
+| divider_range (IQ) | nine transients of 28 clock periods, 4 to 8 GHz | 60 s | 72 s |
+| image (IQ) | per mismatch sample: two parked operating points and AC runs, and 3.3 ns of the divider; 30 samples | about 27 s a sample | 230 s for 30 |
 
-"Alone" is `signoff sim signoff/joids.toml BENCH --corner tt` with nothing else running, timed
-on d88fc14, whose benches are those of the sign-off run, its extraction included. Plain decks run one ngspice
-thread, while the command benches (`twotone`, `model`, `model_inband`) and the mismatch samples run
-several at once. The sign-off column spans each bench's tt run folders in the clean-clone run of
-d88fc14, in which every bench and corner ran side by side on 8 cores. The machine is noisy, so some benches
-ran faster side by side than alone.
+"Alone" is `signoff sim signoff/joids.toml BENCH --corner tt` (`signoff/joids_iq.toml` for the
+benches marked IQ) with nothing else running, its extraction included. The channel's benches were
+timed on d88fc14, whose benches are those of the sign-off run, and the IQ benches on the IQ mode's
+cells of the sign-off run, `image` on a draft of them. Plain decks run one ngspice thread, while
+the command benches (`twotone`, `model`, `model_inband`) and the mismatch samples run several at
+once. The sign-off column spans each bench's tt run folders in the clean-clone run of ae098fe, in
+which every bench and corner of a configuration ran side by side on 8 cores. The machine is noisy,
+so some benches ran faster side by side than alone.
 
-The whole `.ci/run` of d88fc14 took 19 min 3 s, and that of 6849991 21 min 19 s on the same
+The whole `.ci/run` of ae098fe, the IQ mode's landing, took 29 min 0 s (172 CPU-minutes), within
+the 30-minute aim by one minute. Its IQ configuration took 407 s for the specification check and
+113 s for its fault, and the channel's configuration 728 s and 440 s. The IQ mode holds 565 MOS
+devices (two channels of 230, `lo_quadrature`'s 96 and the shared bias generator's 9), against the
+channel's 275, and `iq_channel` at one corner, 363 to 380 s in the sign-off run, is the longest
+single run of the IQ configuration, so a faster machine with more cores would not shorten its
+share below that. It keeps the channel's 60 ns record, because its IF is the channel's.
+
+Before the IQ mode, the whole `.ci/run` of d88fc14 took 19 min 3 s, and that of 6849991 21 min 19 s on the same
 machine with the same figures, where the design before this work took 71 min in the clean-clone
 run of 2026-12-23. In the run of d88fc14 the channel's specification check took 684 s, its
 planted faults 419 s, and the build, the tests and the three drawn cells' configurations under a
@@ -353,11 +459,11 @@ swing for 60% of its half period.
 
 | Folder | Contents |
 |---|---|
-| circuits | one SPICE subcircuit per cell; `joids_i` and `transconductor` only wire leaves |
+| circuits | one SPICE subcircuit per cell; `joids_i`, `joids_iq` and `transconductor` only wire leaves |
 | model | the Verilog-A model of `joids_i` |
 | benches | ngspice decks, and `joids_i_probed.inc`, the channel with zero-volt probes |
-| measurement | raw-file reader, coherent FFT, two-tone fit, code search, in-band two-tone, bench scripts |
+| measurement | raw-file reader, coherent FFT, two-tone fit, code search, in-band two-tone, IQ balance, LO phases and image rejection, bench scripts |
 | layout | KLayout scripts that draw `ds_pairs`, `mixer_quad` and `lo_buffer`, and their pictures |
 | tests | pytest tests, their inputs in `tests/cases`, planted faults in `tests/faults` |
-| signoff | sign-off configurations of the channel and of each drawn cell, the locked limits and the pending list |
+| signoff | sign-off configurations of the channel, of the IQ mode and of each drawn cell, the locked limits and the pending list |
 | doc | datasheet and its plots, design review, design failures, crossing corners and the layout pictures |
