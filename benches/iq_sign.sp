@@ -21,8 +21,8 @@ VCN clk_src_n 0 PULSE({vdd} 0 0 {tclk} {tclk} {0.5/fclk-tclk} {1/fclk})
 RCP clk_src_p clk_p 50
 RCN clk_src_n clk_n 50
 
-* Hold the divider set through the operating point and release it before the first clock edge
-* of the record, so that the phases start from one known state.
+* Hold the divider set through the operating point and the first clock periods, so that the
+* phases start from one known state when it is released.
 VRST rst_src 0 PWL(0 {vdd} {trst} {vdd} {trst+tclk} 0)
 RRST rst_src lo_rst 50
 

@@ -214,11 +214,21 @@ shortest coherent window. It saves only the nodes that ``measurement/iq.py`` rea
 
 ``iq_sign`` reads only the sign of the Q-to-I phase, so its tone sits 250 MHz above the LO, where
 a window of three IF periods (8 to 20 ns) holds whole cycles of the IF, the LO and the RF tone, and
-it runs at a 5 ps step. At tt it read 89.96 deg, against 90.01 deg from ``iq_channel`` with the full
-record and the 2 ps step, and the row's band is 45 deg wide on either side.
+it runs at a 5 ps step. In the IQ run it read 90.00 deg at tt, against 90.01 deg from
+``iq_channel`` with the full record and the 2 ps step, and the row's band is 45 deg wide on either
+side.
 
 The image-rejection deck runs the divider for 3.3 ns at 2 ps and reads four LO periods from 1.3 ns.
 On one mismatch sample, a 5 ps step moved the LO phase error by 0.02 deg (0.27 dB of rejection)
 against a 0.5 ps step, and 2 ps moved it by 0.0003 deg. The script refuses a record whose LO
 phase differs by more than 0.2 deg between the two halves of its window, which shows that the
 divider has settled.
+
+``lo_phases`` runs at a 1 ps step. Its ss_cold and ff_cold decks of the IQ run, rerun with a
+0.25 ps step, moved the slowest edge by at most 0.04 ps, the gap by 0.02 ps and the overlap margin
+by 0.4 mV (the margins are 5.3 ps and 97 mV), and a 2 ps step moved the overlap margin at ff_cold
+by 0.8 mV. The 1 ps step is kept, since the bench takes under half a minute a corner.
+
+``divider_range`` runs each clock frequency at a 2 ps step. Its ss_cold deck of the IQ run, rerun
+with a 1 ps step, gave the same pass or fail at each of the nine frequencies (5.5 GHz for the
+latches, 5.0 GHz for the phases).

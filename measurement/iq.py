@@ -4,13 +4,13 @@ import sys
 
 import numpy as np
 
-from . import rawfile, spectrum
+from . import channel, rawfile, spectrum
 from .bench import corner_vdd, guarded, report, run_folder
 from .channel import SAMPLES, SOURCE_OHM, dbm
 
-LO = 2e9
-CHANNEL_RF = 2.02e9
-CHANNEL_WINDOW = (10e-9, 50e-9)
+LO = channel.LO
+CHANNEL_RF = channel.RF
+CHANNEL_WINDOW = channel.WINDOW
 # Settle 8 ns, then take three periods of the 250 MHz IF, which hold whole LO and RF cycles.
 SIGN_RF = 2.25e9
 SIGN_WINDOW = (8e-9, 12e-9)
@@ -38,18 +38,14 @@ def q_lag(i, q):
     return float(wrap(np.degrees(np.angle(i / q))))
 
 
-def balance(plot, rf, window):
+def balance(plot, window=CHANNEL_WINDOW):
     """Each channel's gain from the pins and from the source EMF, the Q lag and the gain difference."""
-    intermediate = rf - LO
-    i, q = outputs(plot, intermediate, window)
-    pins = phasor(plot, plot["v(rf_p)"] - plot["v(rf_n)"], rf, window)
-    emf = phasor(plot, plot["v(rf_src_p)"] - plot["v(rf_src_n)"], rf, window)
+    i, q = outputs(plot, channel.IF, window)
+    pins = phasor(plot, plot["v(rf_p)"] - plot["v(rf_n)"], channel.RF, window)
+    emf = channel.source_emf(plot, window)
     if abs(pins) == 0 or abs(emf) == 0:
         raise ValueError("no RF tone at the pins or at the source")
-    current = (emf - pins) / (2 * SOURCE_OHM)
-    if abs(current) == 0:
-        raise ValueError("no RF current flows into the pins")
-    impedance = pins / current
+    impedance, reflection = channel.input_match(plot, window)
     return {
         "pin_mv": 1e3 * abs(pins),
         "emf_mv": 1e3 * abs(emf),
@@ -63,7 +59,7 @@ def balance(plot, rf, window):
         "gain_diff_db": abs(20 * np.log10(abs(q) / abs(i))),
         "zin_real_ohm": impedance.real,
         "zin_imag_ohm": impedance.imag,
-        "s11_db": 20 * np.log10(abs((impedance - 2 * SOURCE_OHM) / (impedance + 2 * SOURCE_OHM))),
+        "s11_db": 20 * np.log10(abs(reflection)),
     }
 
 
@@ -99,7 +95,7 @@ def main():
     plot = rawfile.read_one(run_folder() / "iq_channel.raw")
 
     # measure both channels against the pins and the source
-    for name, value in balance(plot, CHANNEL_RF, CHANNEL_WINDOW).items():
+    for name, value in balance(plot).items():
         report(name, value)
 
     # compare each channel's common mode with its own reference

@@ -31,7 +31,7 @@ def channel_record(path, gain_i=4.0, gain_q=4.0, lag_deg=90.0, rf=iq.CHANNEL_RF,
 def test_gain_and_lag(tmp_path):
     print("reading gains and the Q lag from a synthetic record")
     plot = channel_record(tmp_path / "iq.raw", gain_i=4.0, gain_q=2.0, lag_deg=89.0)
-    figures = iq.balance(plot, iq.CHANNEL_RF, iq.CHANNEL_WINDOW)
+    figures = iq.balance(plot)
     assert figures["cg_i_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-3)
     assert figures["cg_q_db"] == pytest.approx(20 * np.log10(2.0), abs=1e-3)
     assert figures["cg_emf_i_db"] == pytest.approx(20 * np.log10(2.4), abs=1e-3)
@@ -43,8 +43,8 @@ def test_gain_and_lag(tmp_path):
 
 def test_gain_difference_both_orders(tmp_path):
     print("taking the gain difference with either channel ahead")
-    low = iq.balance(channel_record(tmp_path / "a.raw", gain_i=4.0, gain_q=3.9), iq.CHANNEL_RF, iq.CHANNEL_WINDOW)
-    high = iq.balance(channel_record(tmp_path / "b.raw", gain_i=3.9, gain_q=4.0), iq.CHANNEL_RF, iq.CHANNEL_WINDOW)
+    low = iq.balance(channel_record(tmp_path / "a.raw", gain_i=4.0, gain_q=3.9))
+    high = iq.balance(channel_record(tmp_path / "b.raw", gain_i=3.9, gain_q=4.0))
     assert low["gain_diff_db"] == pytest.approx(high["gain_diff_db"], abs=1e-6)
     assert low["gain_diff_db"] == pytest.approx(0.2199, abs=1e-3)
 
@@ -72,7 +72,7 @@ def test_short_record_fails(tmp_path):
     print("a record shorter than the window must fail")
     plot = channel_record(tmp_path / "iq.raw", end=40e-9)
     with pytest.raises(spectrum.WindowError):
-        iq.balance(plot, iq.CHANNEL_RF, iq.CHANNEL_WINDOW)
+        iq.balance(plot)
 
 
 def test_missing_channel_fails(tmp_path):
@@ -87,4 +87,4 @@ def test_silent_channel_fails(tmp_path):
     print("a channel with no IF output must fail")
     plot = channel_record(tmp_path / "iq.raw", gain_q=0.0)
     with pytest.raises(ValueError, match="no output"):
-        iq.balance(plot, iq.CHANNEL_RF, iq.CHANNEL_WINDOW)
+        iq.balance(plot)
