@@ -31,9 +31,10 @@ simulations. `doc/datasheet.rst` is the page to read before you choose the IP.
 Every figure in this section comes from the sign-off run of the design as committed here, made by
 `.ci/run` on a clean clone of commit ae098fe on 2026-12-24 (`signoff run` on every configuration in
 `signoff/`), at the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C;
-ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). The commit after it changed documents, the comments of
-`lo_quadrature` and one helper of the LO phase script, and the clean-clone run of that commit,
-b0fafc4, printed the same figures in 26 min 31 s. Its last lines were `SIGNOFF PASS` for `ds_pairs`, `joids_iq`,
+ss_cold: 1.08 V, -40 C; ff_cold: 1.32 V, -40 C). The commits after it changed documents, comments of
+`lo_quadrature` and the IQ benches, and how two measurement scripts share their helpers. The
+clean-clone runs of b0fafc4 (26 min 31 s) and of 25f6c49 (24 min 47 s), the last of them, printed
+the same figures. Its last lines were `SIGNOFF PASS` for `ds_pairs`, `joids_iq`,
 `lo_buffer`, `mixer_quad` and `joids`, with all 23 rows of the channel's specification check met
 and all 3 planted faults caught, so the channel is signed off. Against the run of 6849991, before
 the IQ mode, every nominal figure of the channel is the same apart from the model's in-band
