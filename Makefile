@@ -7,7 +7,7 @@ OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/joids.toml
-DRAWN := ds_pairs mixer_quad lo_buffer
+DRAWN := ds_pairs mixer_quad lo_buffer ds_loads rf_bias bb_keeper
 CELL_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 RUN ?= build/signoff/joids
@@ -27,6 +27,10 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
+
+# the two resistor pairs that hang from vcm share one script
+build/gds/rf_bias.gds build/gds/bb_keeper.gds: build/gds/%.gds: layout/vcm_pairs.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd cell=$* -r $<
 
 # compile the behavioural model
 model: build/model/joids_i.osdi

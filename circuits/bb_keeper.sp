@@ -2,7 +2,4 @@
 .subckt bb_keeper bb_p bb_n vcm vss
 XRP vcm bb_p vss rppd w=1u l=115u    ; 29.6 kOhm, 26.4 kOhm at ff_cold, so the gain loss stays under 0.1 dB at every corner
 XRN vcm bb_n vss rppd w=1u l=115u    ; matched to XRP, no DC current flows once the gates sit at vcm
-
-* Wire estimates
-Cwire_vcm vcm vss 10f                ; wire estimate, runs from cgm_bias
 .ends bb_keeper
