@@ -45,8 +45,4 @@ XS2A tail_aux en2 d2 vdd sg13_lv_pmos w=4u l=0.13u            ; same switch
 XS2B tail_aux en2 d2 vdd sg13_lv_pmos w=4u l=0.13u            ; same switch
 XS2C tail_aux en2 d2 vdd sg13_lv_pmos w=4u l=0.13u            ; same switch
 XS2D tail_aux en2 d2 vdd sg13_lv_pmos w=4u l=0.13u            ; same switch
-
-* wire estimates
-CWTM tail_main vss 10f
-CWTA tail_aux vss 10f
 .ends ds_tails
