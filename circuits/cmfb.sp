@@ -22,10 +22,7 @@ XMNload mirror mirror vss vss sg13_lv_nmos w=6u l=2u ng=1         ; sink L, 1.9 
 XMNout sink_gate mirror vss vss sg13_lv_nmos w=6u l=2u ng=1       ; matched to XMNload
 
 * Output sinks
-XMsink_p sink_p sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=32     ; 8x the first cut's area against flicker, 14 to 36% of the branch current over the corners (oppoint)
-XMsink_n sink_n sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=32     ; 8x the first cut's area against flicker, 14 to 36% of the branch current over the corners (oppoint)
+XMsink_p sink_p sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=8     ; 8x the first cut's area against flicker, 20 um fingers (ng=32 before) for fewer extracted devices, gate 0.33 to 0.37 V, 14 to 37% of the branch current over the corners (oppoint)
+XMsink_n sink_n sink_gate vss vss sg13_lv_nmos w=160u l=2u ng=8     ; 8x the first cut's area against flicker, 20 um fingers (ng=32 before) for fewer extracted devices, gate 0.33 to 0.37 V, 14 to 37% of the branch current over the corners (oppoint)
 
-* Wire estimates
-Cwire_sense sense vss 10f                                    ; wire estimate
-Cwire_gate sink_gate vss 20f                                 ; wire estimate, both sinks
 .ends cmfb
