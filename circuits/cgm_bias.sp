@@ -28,7 +28,4 @@ XMSpull sense vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1               ; weak pu
 XMSsense sense nbias vss vss sg13_lv_nmos w=2u l=2u ng=1               ; release sensor, same type and L as MN2
 XMSkick gate_p sense vss vss sg13_lv_nmos w=1u l=0.5u ng=1             ; pulls the PMOS gates down while off
 
-* Wire estimates
-Cwire_pbias pbias vss 50f                                              ; wire estimate, runs to ds_tails
-Cwire_nbias nbias vss 20f                                              ; wire estimate, runs to cmfb
 .ends cgm_bias
