@@ -23,14 +23,37 @@ XDUT rf_p rf_n vcm clk_p clk_n aux0 aux1 aux2 out_p out_n vdd 0 joids_i_probed
 CLP out_p 0 0.5p
 CLN out_n 0 0.5p
 
+* Read saturation voltages and currents on replicas whose terminals copy the cells' nets,
+* because the devices of drawn cells are renumbered in their extracted netlists.
+EPB r_pbias 0 xdut.pbias 0 1
+ETM r_tail_main 0 xdut.tail_main_src 0 1
+ED2 r_d2 0 xdut.xtails.d2 0 1
+ESG r_sink_gate 0 xdut.xcm.sink_gate 0 1
+ESP r_sink_p 0 xdut.sink_p 0 1
+ESN r_sink_n 0 xdut.sink_n 0 1
+ERD r_ref_div 0 xdut.xcm.ref_div 0 1
+ECT r_cmfb_tail 0 xdut.xcm.tail 0 1
+ETG r_tail_gate 0 xdut.xcm.tail_gate 0 1
+EVR r_vref 0 xdut.vref 0 1
+ESE r_sense 0 xdut.xbias.sense 0 1
+XRTM r_tail_main r_pbias vdd vdd sg13_lv_pmos w=1350u l=0.5u ng=108
+XRU2A r_d2 r_pbias vdd vdd sg13_lv_pmos w=6.5u l=0.5u ng=1
+XRSINKP r_sink_p r_sink_gate 0 0 sg13_lv_nmos w=160u l=2u ng=8
+XRSINKN r_sink_n r_sink_gate 0 0 sg13_lv_nmos w=160u l=2u ng=8
+XRPREF r_sink_gate r_ref_div r_cmfb_tail vdd sg13_lv_pmos w=8u l=0.5u ng=2
+XRPTAIL r_cmfb_tail r_tail_gate vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+XRCLAMP 0 0 r_vref r_vref sg13_lv_pmos w=6u l=0.5u ng=1
+XRP4 r_vref r_pbias vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1
+XRPULL r_sense 0 vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1
+
 * settle from a ramp, then read the last point
 .options method=gear reltol=1e-4
 .tran 5n 4u 0 10n
 .control
-save all @n.xdut.xtails.xtm.nsg13_lv_pmos[vdss] @n.xdut.xtails.xu2a.nsg13_lv_pmos[vdss]
-+ @n.xdut.xcm.xmsink_p.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmsink_n.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmpref.nsg13_lv_pmos[vdss]
-+ @n.xdut.xcm.xmptail.nsg13_lv_pmos[vdss] @n.xdut.xref.xmclamp.nsg13_lv_pmos[ids] @n.xdut.xref.xmp4.nsg13_lv_pmos[ids]
-+ @n.xdut.xbias.xmspull.nsg13_lv_pmos[ids]
+save all @n.xrtm.nsg13_lv_pmos[vdss] @n.xru2a.nsg13_lv_pmos[vdss]
++ @n.xrsinkp.nsg13_lv_nmos[vdss] @n.xrsinkn.nsg13_lv_nmos[vdss] @n.xrpref.nsg13_lv_pmos[vdss]
++ @n.xrptail.nsg13_lv_pmos[vdss] @n.xrclamp.nsg13_lv_pmos[ids] @n.xrp4.nsg13_lv_pmos[ids]
++ @n.xrpull.nsg13_lv_pmos[ids]
 run
 let last = length(time) - 1
 
@@ -48,8 +71,8 @@ let sink_n_ua = 1e6*i(v.xdut.vbrkn)[last]
 let tail_ua = 1e6*i(v.xdut.vtailm)[last]
 let aux_ua = 1e6*i(v.xdut.vtaila)[last]
 let sink_share = (sink_p_ua + sink_n_ua)/(tail_ua + aux_ua)
-let sink_p_margin = v(out_p)[last] - @n.xdut.xcm.xmsink_p.nsg13_lv_nmos[vdss][last]
-let sink_n_margin = v(out_n)[last] - @n.xdut.xcm.xmsink_n.nsg13_lv_nmos[vdss][last]
+let sink_p_margin = v(out_p)[last] - @n.xrsinkp.nsg13_lv_nmos[vdss][last]
+let sink_n_margin = v(out_n)[last] - @n.xrsinkn.nsg13_lv_nmos[vdss][last]
 echo "sink_p_ua = $&sink_p_ua"
 echo "sink_n_ua = $&sink_n_ua"
 echo "sink_share = $&sink_share"
@@ -63,27 +86,27 @@ echo "sink_margin_v = $&sink_margin"
 
 * error amplifier output device, which leaves saturation first when the sink gate rises
 let sink_gate = v(xdut.xcm.sink_gate)[last]
-let amp_out_margin = v(xdut.xcm.tail)[last] - sink_gate - @n.xdut.xcm.xmpref.nsg13_lv_pmos[vdss][last]
+let amp_out_margin = v(xdut.xcm.tail)[last] - sink_gate - @n.xrpref.nsg13_lv_pmos[vdss][last]
 echo "sink_gate_v = $&sink_gate"
 echo "amp_out_margin_v = $&amp_out_margin"
 
 * error pair tail
 let cmfb_tail_vds = v(vdd)[last] - v(xdut.xcm.tail)[last]
-let cmfb_tail_margin = cmfb_tail_vds - @n.xdut.xcm.xmptail.nsg13_lv_pmos[vdss][last]
+let cmfb_tail_margin = cmfb_tail_vds - @n.xrptail.nsg13_lv_pmos[vdss][last]
 echo "cmfb_tail_vds_v = $&cmfb_tail_vds"
 echo "cmfb_tail_margin_v = $&cmfb_tail_margin"
 
 * reference clamp and start-up pull-up
-let clamp_share = @n.xdut.xref.xmclamp.nsg13_lv_pmos[ids][last]/@n.xdut.xref.xmp4.nsg13_lv_pmos[ids][last]
-let pullup_ua = 1e6*abs(@n.xdut.xbias.xmspull.nsg13_lv_pmos[ids][last])
+let clamp_share = @n.xrclamp.nsg13_lv_pmos[ids][last]/@n.xrp4.nsg13_lv_pmos[ids][last]
+let pullup_ua = 1e6*abs(@n.xrpull.nsg13_lv_pmos[ids][last])
 echo "clamp_share = $&clamp_share"
 echo "pullup_ua = $&pullup_ua"
 
 * tails
 let tail_main_vds = v(vdd)[last] - v(xdut.tail_main_src)[last]
-let tail_main_margin = tail_main_vds - @n.xdut.xtails.xtm.nsg13_lv_pmos[vdss][last]
+let tail_main_margin = tail_main_vds - @n.xrtm.nsg13_lv_pmos[vdss][last]
 let tail_aux_vds = v(vdd)[last] - v(xdut.xtails.d2)[last]
-let tail_aux_margin = tail_aux_vds - @n.xdut.xtails.xu2a.nsg13_lv_pmos[vdss][last]
+let tail_aux_margin = tail_aux_vds - @n.xru2a.nsg13_lv_pmos[vdss][last]
 echo "tail_ua = $&tail_ua"
 echo "aux_ua = $&aux_ua"
 echo "tail_main_margin_v = $&tail_main_margin"
