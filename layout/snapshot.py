@@ -16,6 +16,8 @@ SMALL_CELL_SHOWN = [("8/0", 0x30a0a0, 1), ("8/25", 0x000000, 0), ("10/25", 0x000
 HALF_GAP = 8.0
 # Rows longer than this many times their height are drawn in two halves
 LONG_ROW = 4.0
+# Columns taller than this many times their width are turned on their side
+TALL_COLUMN = 2.0
 
 layout = pya.Layout()
 layout.read(GDS)
@@ -72,7 +74,11 @@ else:
 # Split a long row into two halves, one above the other
 picture = layout.create_cell("picture")
 note = layout.layer(200, 0)
-if bounds.width() > LONG_ROW * bounds.height():
+if bounds.height() > TALL_COLUMN * bounds.width():
+    # Turn a tall column on its side
+    picture.insert(pya.DCellInstArray(core.cell_index(), pya.DTrans(pya.DTrans.R90, pya.DVector(bounds.top, -bounds.left))))
+    halves = []
+elif bounds.width() > LONG_ROW * bounds.height():
     middle = (bounds.left + bounds.right) / 2
     halves = [pya.DBox(bounds.left, bounds.bottom, middle + 1.0, bounds.top),
               pya.DBox(middle - 1.0, bounds.bottom, bounds.right, bounds.top)]
