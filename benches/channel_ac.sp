@@ -44,7 +44,8 @@ echo "pin_dc_error_mv = $&pin_dc_error"
 echo "out_cm_v = $&out_cm"
 
 * run the converter and hand the record to the FFT
-tran 2p 60n 0 2p
+* The model never reads this deck, so it takes a coarser step than the channel (see Bench settings).
+tran 6p 60n 0 6p
 write channel.raw v(rf_p) v(rf_n) v(out_p) v(out_n) v(xdut.lo_p) v(xdut.lo_n) i(vdd)
 .endc
 .end

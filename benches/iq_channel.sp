@@ -60,8 +60,8 @@ echo "out_cm_q_v = $&out_cm_q"
 echo "idle_ma = $&idle_ma"
 
 * run both channels and hand the record to the FFT
-* The record and step are those of the I channel's transient (see Bench settings).
-tran 2p 60n 0 2p
+* The record is the I channel's, and the step comes from its own study (see Bench settings).
+tran 6p 60n 0 6p
 write iq_channel.raw v(rf_src_p) v(rf_src_n) v(rf_p) v(rf_n) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(xdut.vref_i) v(xdut.vref_q) i(vdd)
 .endc
 .end

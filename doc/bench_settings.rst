@@ -208,9 +208,10 @@ model's in-band row (1 dB, 0.49 dB used) and saves 18% of one bench at tt.
 IQ mode
 -------
 
-``iq_channel`` takes the channel's record and step, ``tran 2p 60n 0 2p`` with the window from 10 to
-60 ns, because its IF, LO and RF tone are those of the channel and one 50 ns IF period is again the
-shortest coherent window. It saves only the nodes that ``measurement/iq.py`` reads.
+``iq_channel`` takes the channel's record, 60 ns with the window from 10 to 60 ns, because its IF,
+LO and RF tone are those of the channel and one 50 ns IF period is again the shortest coherent
+window. It runs at a 6 ps step (below), and it saves only the nodes that ``measurement/iq.py``
+reads.
 
 ``iq_sign`` reads only the sign of the Q-to-I phase, so its tone sits 250 MHz above the LO, where
 a window of three IF periods (8 to 20 ns) holds whole cycles of the IF, the LO and the RF tone, and
@@ -232,3 +233,54 @@ by 0.8 mV. The 1 ps step is kept, since the bench takes under half a minute a co
 ``divider_range`` runs each clock frequency at a 2 ps step. Its ss_cold deck of the IQ run, rerun
 with a 1 ps step, gave the same pass or fail at each of the nine frequencies (5.5 GHz for the
 latches, 5.0 GHz for the phases).
+
+Steps with every leaf drawn
+---------------------------
+
+Once every leaf but ``lo_quadrature`` was simulated from its extraction, ``iq_channel`` and
+``channel_ac`` were rerun at coarser steps, because no model row reads them. The model bench
+compares its phase with a transient of ``benches/channel.sp``, so ``channel`` keeps its 2 ps step.
+Each deck was copied with only its tran line changed and run with ``signoff sim`` at tt and
+ss_cold on 2026-12-24, two runs side by side beside other work. The table gives the larger change
+of the two corners against the 2 ps run. ff_cold and ss_hot were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Tenth of its margin
+     - 4 ps
+     - 6 ps
+   * - ``iq_channel`` gain, I and Q
+     - 0.033 dB (aim at ss_hot)
+     - 0.003 dB
+     - 0.004 dB
+   * - ``iq_channel`` Q lag
+     - 0.2 deg
+     - 0.095 deg
+     - 0.001 deg
+   * - ``iq_channel`` gain difference
+     - 0.02 dB
+     - 0.0011 dB
+     - 0.0001 dB
+   * - ``iq_channel`` power
+     - 0.016 mW
+     - 0.003 mW
+     - 0.004 mW
+   * - ``channel_ac`` gain
+     - 0.44 dB
+     - 0.002 dB
+     - 0.003 dB
+   * - ``channel_ac`` supply power
+     - printed
+     - 0.0012 mW
+     - 0.0024 mW
+   * - ``channel_ac`` pins' DC error
+     - 1 mV
+     - 0 mV
+     - 0 mV
+
+Both benches run at 6 ps. The printed 2xLO common mode of ``iq_channel`` (-107 to -109 dBm, no
+row) read -80.9 dBm at ss_cold with the 4 ps step and moved by 1.5 dB with 6 ps. The 6 ps runs took
+112 s (``channel_ac``) and 481 s (``iq_channel``, both corners) against 237 s and 691 s (ss_cold
+alone) at 2 ps, on a loaded machine.

@@ -399,3 +399,58 @@ power, while ``iq_channel`` at tt reads 11.84 mW against the IQ mode's 12 mW, so
 kept as it is. The row of 30 dB holds (31.2 dB at the worst of 30 samples in
 ``signoff sim signoff/joids_iq.toml image --corner tt``), and the aim of 35 dB is listed in
 ``signoff/pending``.
+
+Remaining cells drawn
+---------------------
+
+Load match short with the schematic's area
+""""""""""""""""""""""""""""""""""""""""""
+``ds_loads`` was first drawn as two parallel 2/7 um units a load, the schematic's 28 um^2 of
+rppd, in ABBA between dummies. Its row on 30 mismatch samples read a sigma of 0.47% between the
+loads against 0.42% (``signoff run signoff/ds_loads.toml``). The units are now 3/10.6 um, 2.25
+times the area at the same 0.47 kOhm, and the row reads 0.30%.
+
+Bias voltage shorted to the supply in the tail array
+""""""""""""""""""""""""""""""""""""""""""""""""""""
+The first ``ds_tails`` layout tied pbias to vdd. The PMOS PCell holds more than one GatPoly shape a
+finger, so the finger that the script took as the first working one was a dummy's, and its strap
+merged with the pbias strap. The script now groups the poly shapes by their position and checks
+the finger count. Its enable buses on Metal3 then stood 0.20 um apart against 0.21 um (M3.b), and
+they are now 0.3 um apart.
+
+Degeneration resistor shorted in the bias layout
+""""""""""""""""""""""""""""""""""""""""""""""""
+In the first ``cgm_bias`` layout the Metal2 return from the far end of XRdeg crossed the via pad of
+source_deg at the same height. The core ran at 415 uA, and LVS reported a missing rppd. The return
+now runs along the top of the resistor's head. The TopVia1 cuts of the decoupling capacitors sat
+under the edge of their TopMetal1 strap (TV1.d), and single-cut Metal2 pads on the via stacks were
+under the minimum area (M2.d), in ``cgm_bias`` and in ``cmfb``. The cuts were moved inwards, and
+the pads are 0.45 um squares.
+
+Sink fingers widened
+""""""""""""""""""""
+The CMFB sinks were 32 fingers of 5 um each. The kit's model makes a wider NMOS finger stronger,
+and the sinks sit inside the loop, so the loop sets their current and only their gate moves. With
+8 fingers of 20 um (16 extracted devices in place of 64) the sink gate fell from 0.36 to 0.40 V to
+0.33 to 0.37 V, the sink share stayed at 14 to 37%, and the loop's phase margin at tt went from
+87.5 to 87.4 deg (``signoff sim signoff/joids.toml oppoint cmfb_loop`` at the four corners on the
+schematic). The lower gate adds a little mirror offset, so the output common mode at ss_cold fell
+from 0.351 to 0.348 V against its vref of 0.353 V.
+
+Device probes lost on the extracted cells
+"""""""""""""""""""""""""""""""""""""""""
+``oppoint`` and ``startup`` read saturation voltages and currents from named devices of
+``ds_tails``, ``cmfb``, ``cm_reference`` and ``cgm_bias``. Their extracted netlists renumber the
+devices, and every ``oppoint`` run stopped with an ngspice error. Each read now comes from a
+replica of the device in the deck, whose terminals copy the cell's nets through voltage sources,
+which the extraction keeps under their schematic names. With every cell from its schematic
+(``signoff sim signoff/joids.toml oppoint --corner tt,ss_hot --schematic``), the replicas print
+exactly the figures of the device probes, to the five digits printed.
+
+Start-up fault hidden by the extracted bias cell
+""""""""""""""""""""""""""""""""""""""""""""""""
+The planted fault ``no_startup`` removed the injector from the schematic of ``cgm_bias`` only. Once
+the cell is simulated from its layout the fault no longer reaches the simulation, and the removed
+device would only show in LVS. The fault now ties the injector's gate to vss in the schematic and
+in the layout script alike, and builds the layout. On a copy with the fault applied, ``signoff sim
+signoff/joids.toml startup --corner ss_cold`` read a main tail of 0.003 uA against the row's 100 uA.
