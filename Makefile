@@ -7,7 +7,7 @@ OPENVAF ?= openvaf
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIG := signoff/joids.toml
-DRAWN := ds_pairs mixer_quad lo_buffer
+DRAWN := ds_pairs mixer_quad lo_buffer lo_quadrature
 CELL_CONFIGS = $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 RUN ?= build/signoff/joids
