@@ -12,10 +12,12 @@ TAP_GAP = 1.0
 NMOS_FINGER_MAX = 5.0
 PMOS_FINGER_MAX = 5.0
 GAP = 1.1
+GAP_NARROW = 0.55
 COLUMN = 0.4
 TRACK_WIDTH = 0.3
 TRACK_PITCH = 0.7
-TRACK_COUNT = 9
+TRACK_COUNT = 12
+LANE_WIDTH = 0.3
 PIN_RUN = 1.2
 CUT = 0.19
 CUT_PITCH = 0.48
@@ -32,13 +34,20 @@ NTAP_BOTTOM = PMOS_BOTTOM + PMOS_FINGER_MAX + TAP_GAP
 NTAP_Y = NTAP_BOTTOM + RAIL / 2
 
 # Bus tracks in the gate band, top to bottom
-# The clocked inverters' gates are split: the PMOS half reaches down to a track near the top and
-# the NMOS half up to one below it. The slave needs clk_p above clk_n, the master the reverse, so
-# clk_n has a second track at the bottom of the band, joined to the first at the left end.
-TRACKS = {"clk_n": 0, "clk_p": 1, "xm": 2, "i4xm": 2, "xbm": 3, "i4xbm": 3, "xs": 4, "i4xs": 4,
-          "xbs": 5, "i4xbs": 5, "lo_rst": 6, "vss": 7}
-CLK_N_LOW = 8
+# Clock gates are split, so that the PMOS halves tap the clocks at the top of the band and the
+# NMOS halves at the bottom, and no clock track runs beside a divider node. The divider nodes sit
+# on every other track, because a neighbouring track at the 0.7 um pitch adds about 0.1 fF/um.
+# Only xm and xs lie side by side, and their spans barely overlap.
+TRACKS = {"clk_n": 0, "clk_p": 1, "lo_rst": 2, "xm": 3, "i4xm": 3, "xs": 4, "i4xs": 4,
+          "xbm": 6, "i4xbm": 6, "xbs": 8, "i4xbs": 8}
+NMOS_TRACKS = {"clk_p": 10, "clk_n": 11}
 LO_BUSES = ["i4xm", "i4xbm", "i4xs", "i4xbs"]
+
+# Metal2 lanes over the PMOS row carry the first chain stages' outputs from the divider to the
+# chains. The lane of a stage further left lies higher, because it passes over the drops of the
+# others.
+LANES = {"i1xm": 3, "i1xs": 2, "i1xbs": 1, "i1xbm": 0}
+LANE_BOTTOM = 2.6
 
 # Series nodes, joined on Metal1 between the neighbouring stripes of two one-finger devices
 BRIDGED = {"M1_p", "M1_n", "M2_p", "M2_n", "S1_p", "S1_n", "S2_p", "S2_n", "rm", "rmd", "rs", "rsd"}
@@ -100,9 +109,13 @@ def pin(pin_layer, text_layer, name, left, bottom, right, upper):
 
 
 def track_y(net, kind):
-    if net == "clk_n" and kind == "nmos":
-        return TRACK_TOP - CLK_N_LOW * TRACK_PITCH
+    if kind == "nmos" and net in NMOS_TRACKS:
+        return TRACK_TOP - NMOS_TRACKS[net] * TRACK_PITCH
     return TRACK_TOP - TRACKS[net] * TRACK_PITCH
+
+
+def lane_y(net):
+    return PMOS_BOTTOM + LANE_BOTTOM + LANES[net] * TRACK_PITCH
 
 
 def device(name, width, fingers, even, odd, gate):
@@ -111,45 +124,66 @@ def device(name, width, fingers, even, odd, gate):
 
 # Device table, column by column, each column a PMOS over an NMOS, and after each column the net
 # of the Metal2 column in the gap that follows it
-def latch(tag, a, a_data, b, b_data, pmos_clock, nmos_clock, keeper_names):
-    """One clocked-inverter latch with its keepers, its set stack and the dummy stack."""
-    first, second = tag + "1", tag + "2"
-    k1, k2 = keeper_names
-    if tag == "M":
-        set_names, stack_names = ("XNRM", "XNRMC", "XNRMD", "XNRMDC"), ("rm", "rmd")
-    else:
-        set_names, stack_names = ("XNRS", "XNRSC", "XNRSD", "XNRSDC"), ("rs", "rsd")
-    return [
-        ((device("XPC" + first, 4.0, 1, "vdd", first + "_p", pmos_clock),
-          device("XNC" + first, 2.0, 1, "vss", first + "_n", nmos_clock)), None),
-        ((device("XPD" + first, 3.0, 1, first + "_p", a, a_data),
-          device("XND" + first, 1.5, 1, first + "_n", a, a_data)), a),
-        ((device("XP" + k2, 0.2, 1, a, "vdd", b),
-          device("XN" + k2, 0.15, 1, a, "vss", b)), None),
-        ((device("XP" + k1, 0.2, 1, "vdd", b, a),
-          device("XN" + k1, 0.15, 1, "vss", b, a)), b),
-        ((device("XPD" + second, 3.0, 1, b, second + "_p", b_data),
-          device("XND" + second, 1.5, 1, b, second + "_n", b_data)), None),
-        ((device("XPC" + second, 4.0, 1, second + "_p", "vdd", pmos_clock),
-          device("XNC" + second, 2.0, 1, second + "_n", "vss", nmos_clock)), b),
-        ((None, device(set_names[0], 0.5, 1, b, stack_names[0], "lo_rst")), None),
-        ((None, device(set_names[1], 0.5, 1, stack_names[0], "vss", pmos_clock)), a),
-        ((None, device(set_names[2], 0.5, 1, a, stack_names[1], "vss")), None),
-        ((None, device(set_names[3], 0.5, 1, stack_names[1], "vss", nmos_clock)), None),
-    ]
+def inverter(name, pmos_width, nmos_width, output, gate):
+    """One inverter column, rails on the left stripe."""
+    return (device("XP" + name, pmos_width, 1, "vdd", output, gate),
+            device("XN" + name, nmos_width, 1, "vss", output, gate))
 
 
-CHAIN_STAGES = [(0.6, 1, 0.3, 1), (1.2, 1, 0.6, 1), (3.6, 1, 1.8, 1), (9.6, 2, 4.8, 1)]
+def clocked(tag, output, data, pmos_clock, nmos_clock, flip=False):
+    """Clock column and data column of one clocked inverter, the data device at the output."""
+    clock = (device("XPC" + tag, 4.0, 1, "vdd", tag + "_p", pmos_clock),
+             device("XNC" + tag, 2.0, 1, "vss", tag + "_n", nmos_clock))
+    data_pair = (device("XPD" + tag, 3.0, 1, tag + "_p", output, data),
+                 device("XND" + tag, 1.5, 1, tag + "_n", output, data))
+    if not flip:
+        return [(clock, None), (data_pair, output)]
+    clock = tuple(dict(entry, nets=entry["nets"][::-1]) for entry in clock)
+    data_pair = tuple(dict(entry, nets=entry["nets"][::-1]) for entry in data_pair)
+    return [(data_pair, None), (clock, None)]
+
+
+def nmos_only(name, even, odd, gate):
+    return ((None, device(name, 0.5, 1, even, odd, gate)), None)
+
+
+# Divider in ring order, master node xm on the left, each first chain stage beside its node
+# The ring xbs -> xm -> xs -> xbm -> xbs is folded so that no node spans the whole divider.
+DIVIDER = [
+    nmos_only("XNRMDC", "vss", "rmd", "clk_p"),
+    ((None, device("XNRMD", 0.5, 1, "rmd", "xm", "vss")), "xm"),
+] + clocked("M1", "xm", "xbs", "clk_n", "clk_p", flip=True) + [
+    (inverter("KM2", 0.2, 0.15, "xm", "xbm"), "xm"),
+    (inverter("I1xm", 0.6, 0.3, "i1xm", "xm"), "i1xm"),
+    (inverter("KM1", 0.2, 0.15, "xbm", "xm"), "xbm"),
+] + clocked("S1", "xs", "xm", "clk_p", "clk_n") + [
+    ((None, device("XNRSD", 0.5, 1, "xs", "rsd", "vss")), None),
+    nmos_only("XNRSDC", "rsd", "vss", "clk_n"),
+    (inverter("KS2", 0.2, 0.15, "xs", "xbs"), "xs"),
+    (inverter("I1xs", 0.6, 0.3, "i1xs", "xs"), "i1xs"),
+    (inverter("KS1", 0.2, 0.15, "xbs", "xs"), "xbs"),
+    nmos_only("XNRS", "xbs", "rs", "lo_rst"),
+    nmos_only("XNRSC", "rs", "vss", "clk_p"),
+] + clocked("S2", "xbs", "xbm", "clk_p", "clk_n") + [
+    (inverter("I1xbs", 0.6, 0.3, "i1xbs", "xbs"), "i1xbs"),
+] + clocked("M2", "xbm", "xs", "clk_n", "clk_p") + [
+    nmos_only("XNRM", "xbm", "rm", "lo_rst"),
+    nmos_only("XNRMC", "rm", "vss", "clk_n"),
+    (inverter("I1xbm", 0.6, 0.3, "i1xbm", "xbm"), "i1xbm"),
+]
+
+
+CHAIN_STAGES = [(1.2, 1, 0.6, 1), (3.6, 1, 1.8, 1), (9.6, 2, 4.8, 1)]
 
 
 def chain(node):
-    """Four inverters from a divider node to a NOR input bus."""
-    columns = []
-    previous = node
-    for index, (pmos_width, pmos_fingers, nmos_width, nmos_fingers) in enumerate(CHAIN_STAGES):
-        output = "i%d%s" % (index + 1, node)
-        columns.append(((device("XPI%d%s" % (index + 1, node), pmos_width, pmos_fingers, "vdd", output, previous),
-                         device("XNI%d%s" % (index + 1, node), nmos_width, nmos_fingers, "vss", output, previous)),
+    """Second to fourth inverters from a lane drop to a NOR input bus."""
+    previous = "i1" + node
+    columns = [((None, None), previous)]
+    for index, (pmos_width, pmos_fingers, nmos_width, nmos_fingers) in enumerate(CHAIN_STAGES, start=2):
+        output = "i%d%s" % (index, node)
+        columns.append(((device("XPI%d%s" % (index, node), pmos_width, pmos_fingers, "vdd", output, previous),
+                         device("XNI%d%s" % (index, node), nmos_width, nmos_fingers, "vss", output, previous)),
                         output))
         previous = output
     return columns
@@ -170,12 +204,11 @@ def slice_columns(phase, start_input, end_input):
     ]
 
 
-# The two latches side by side, the four chains, then the four slices
+# The divider, the four chains in the reverse order of their lanes, then the four slices
 # Each phase is the NOR of the chain outputs that end and start its quarter.
 SLICES = [(0, "i4xbm", "i4xbs"), (90, "i4xs", "i4xbm"), (180, "i4xm", "i4xs"), (270, "i4xbs", "i4xm")]
-COLUMNS = (latch("M", "xm", "xbs", "xbm", "xs", "clk_n", "clk_p", ("KM1", "KM2"))
-           + latch("S", "xs", "xm", "xbs", "xbm", "clk_p", "clk_n", ("KS1", "KS2")))
-for node in ("xm", "xbm", "xs", "xbs"):
+COLUMNS = list(DIVIDER)
+for node in ("xbm", "xbs", "xs", "xm"):
     COLUMNS += chain(node)
 for phase, start_input, end_input in SLICES:
     COLUMNS += slice_columns(phase, start_input, end_input)
@@ -184,7 +217,7 @@ print("lo_quadrature: %d columns, %d devices" % (len(COLUMNS), DEVICE_COUNT))
 assert DEVICE_COUNT == 96, "the schematic holds 96 devices"
 
 # Place the devices, left Activ edges aligned in each column
-LEFT_END = 3.2
+LEFT_END = 4.0
 placed = []
 x = LEFT_END
 for pair, gap_net in COLUMNS:
@@ -209,8 +242,9 @@ for pair, gap_net in COLUMNS:
         entries.append(dict(entry, kind=kind, cell=cell, stripes=stripes, height=finger, fingers=fingers,
                             left=x, right=x + activ.width()))
         right = max(right, x + activ.width())
-    placed.append({"devices": entries, "left": x, "right": right, "gap_net": gap_net, "gap_x": right + GAP / 2})
-    x = right + GAP
+    gap = GAP if gap_net else GAP_NARROW
+    placed.append({"devices": entries, "left": x, "right": right, "gap_net": gap_net, "gap_x": right + gap / 2})
+    x = right + gap
 RIGHT_END = x + 0.6
 
 # Collect what each Metal2 gap column and each Metal3 bus must reach
@@ -310,6 +344,15 @@ for index, column in enumerate(placed):
         for finger in entry["fingers"]:
             poly += finger
         middle = (poly.left + poly.right) / 2
+
+        # Tie a dummy's gate down to the ptap rail, which keeps vss off the band
+        if entry["gate"] == "vss":
+            pad_y = poly.bottom - 0.5
+            rect(POLY, poly.left, pad_y, poly.right, poly.bottom + 0.02)
+            rect(POLY, middle - 0.18, pad_y - 0.18, middle + 0.18, pad_y + 0.18)
+            rect(CONT, middle - CONTACT / 2, pad_y - CONTACT / 2, middle + CONTACT / 2, pad_y + CONTACT / 2)
+            rect(METAL1, middle - 0.13, 0.0, middle + 0.13, pad_y + 0.13)
+            continue
         left, right = min(poly.left, middle - 0.17), max(poly.right, middle + 0.17)
         if kind == "pmos":
             strap = (PMOS_BOTTOM - 0.56, PMOS_BOTTOM - 0.18)
@@ -325,41 +368,41 @@ for index, column in enumerate(placed):
                 rect(POLY, finger.left, finger.top - 0.02, finger.right, strap[0] + 0.02)
         for cx in cuts(left + 0.07, right - 0.07, CONTACT, CONTACT_PITCH):
             rect(CONT, cx - CONTACT / 2, strap[0] + 0.11, cx + CONTACT / 2, strap[0] + 0.11 + CONTACT)
+        rect(METAL1, left, strap[0] + 0.06, right, strap[0] + 0.32)
         straps[kind] = (left, right, entry["gate"])
 
-    # A bus net is always tapped from its bus, so that the four slices stay alike
+    # Join both straps with one narrow Metal1 stripe, which keeps the gate wiring small
+    # A bus net is always tapped from its bus, so that the four slices stay alike.
     nets = {gate for _, _, gate in straps.values()}
     driven = index > 0 and placed[index - 1]["gap_net"] in nets and not nets & set(TRACKS)
-    if len(nets) == 1 and driven:
-        # Extend one band left to the previous stage's column
-        gap_x = placed[index - 1]["gap_x"]
-        right = max(s[1] for s in straps.values())
-        rect(METAL1, gap_x - 0.25, BAND[0], right, BAND[1])
-        via(VIA1, gap_x, BAND_Y, METAL1, None)
-        reach_column(index - 1, BAND_Y - 0.2, BAND_Y + 0.2)
-    elif len(nets) == 1 and len(straps) == 2:
-        # Tap one band onto its bus
+    if len(nets) == 1 and len(straps) == 2:
+        x = round((max(s[0] for s in straps.values()) + min(s[1] for s in straps.values())) / 0.02) * 0.01
+        rect(METAL1, x - 0.17, BAND[0], x + 0.17, BAND[1])
         net = nets.pop()
-        left = min(s[0] for s in straps.values())
-        right = max(s[1] for s in straps.values())
-        rect(METAL1, left, BAND[0], right, BAND[1])
-        x = (max(s[0] for s in straps.values()) + min(s[1] for s in straps.values())) / 2
-        stack(x, track_y(net, "pmos"))
-        tap_bus(net, "pmos", x)
+        if driven:
+            # Run left at mid band to the previous stage's column
+            gap_x = placed[index - 1]["gap_x"]
+            rect(METAL1, gap_x - 0.2, BAND_Y - 0.2, x, BAND_Y + 0.2)
+            via(VIA1, gap_x, BAND_Y, METAL1, None)
+            reach_column(index - 1, BAND_Y - 0.2, BAND_Y + 0.2)
+        else:
+            stack(x, track_y(net, "pmos"))
+            tap_bus(net, "pmos", x)
     else:
         # Split the band, each half reaching its own bus
         for kind, (left, right, net) in straps.items():
-            x = (left + right) / 2
+            x = round((left + right) / 0.02) * 0.01
             y = track_y(net, kind)
             if kind == "pmos":
-                rect(METAL1, left, y - 0.2, right, BAND[1])
+                rect(METAL1, x - 0.17, y - 0.2, x + 0.17, BAND[1])
             else:
-                rect(METAL1, left, BAND[0], right, y + 0.2)
+                rect(METAL1, x - 0.17, BAND[0], x + 0.17, y + 0.2)
             stack(x, y)
             tap_bus(net, kind, x)
 
 # Draw the gap columns, tapping the buses of the divider nodes and chain outputs
 outputs = {}
+lane_ends = {}
 for index, column in enumerate(placed):
     net = column["gap_net"]
     if net is None:
@@ -374,33 +417,35 @@ for index, column in enumerate(placed):
     if net.startswith("lo"):
         high = NTAP_BOTTOM + RAIL + PIN_RUN
         outputs[net] = gap_x
+    if net in LANES:
+        high = lane_y(net) + LANE_WIDTH / 2
+        lane_ends.setdefault(net, []).append(gap_x)
     rect(METAL2, gap_x - COLUMN / 2, low, gap_x + COLUMN / 2, high)
 
-# Lay the left end: vss column to the rail, the clk_n join and the input pins
-VSS_X = 0.4
-CLK_N_X = 1.2
-PIN_X = 2.1
-bus_taps.setdefault(("vss", track_y("vss", "nmos")), []).append(VSS_X)
-bus_taps.setdefault(("clk_n", track_y("clk_n", "pmos")), []).append(CLK_N_X)
-bus_taps.setdefault(("clk_n", track_y("clk_n", "nmos")), []).append(CLK_N_X)
-bus_taps.setdefault(("clk_p", track_y("clk_p", "pmos")), []).append(PIN_X)
-bus_taps.setdefault(("lo_rst", track_y("lo_rst", "pmos")), []).append(PIN_X)
-vss_y = track_y("vss", "nmos")
-rect(METAL2, VSS_X - COLUMN / 2, -0.45, VSS_X + COLUMN / 2, vss_y + 0.2)
-via(VIA2, VSS_X, vss_y, None, METAL3)
-for y in (-0.25, 0.25):
-    via(VIA1, VSS_X, y, METAL1, None)
-clk_n_high, clk_n_low = track_y("clk_n", "pmos"), track_y("clk_n", "nmos")
-rect(METAL2, CLK_N_X - COLUMN / 2, clk_n_low - 0.2, CLK_N_X + COLUMN / 2, clk_n_high + 0.2)
-for y in (clk_n_high, clk_n_low):
-    via(VIA2, CLK_N_X, y, None, METAL3)
-middle = (clk_n_high + clk_n_low) / 2
-pin(METAL2_PIN, METAL2_TEXT, "clk_n", CLK_N_X - COLUMN / 2, middle - 0.4, CLK_N_X + COLUMN / 2, middle + 0.4)
-for net in ("clk_p", "lo_rst"):
-    y = track_y(net, "pmos")
-    via(VIA2, PIN_X, y, None, METAL3)
-    rect(METAL2, PIN_X - 0.25, y - 0.3, PIN_X + 0.25, y + 0.3)
-    pin(METAL2_PIN, METAL2_TEXT, net, PIN_X - 0.25, y - 0.3, PIN_X + 0.25, y + 0.3)
+# Run each lane from its first stage to its chain
+for net, ends in lane_ends.items():
+    assert len(ends) == 2, "lane %s needs two ends" % net
+    y = lane_y(net)
+    assert y + LANE_WIDTH / 2 < PMOS_BOTTOM + PMOS_FINGER_MAX, "lane %s above the PMOS row" % net
+    rect(METAL2, min(ends) - COLUMN / 2, y - LANE_WIDTH / 2, max(ends) + COLUMN / 2, y + LANE_WIDTH / 2)
+
+# Lay the left end: each clock's two tracks joined by a Metal2 column, and the input pins
+CLOCK_X = {"clk_n": 0.6, "clk_p": 1.5}
+PIN_X = 2.5
+for net, clock_x in CLOCK_X.items():
+    high, low = track_y(net, "pmos"), track_y(net, "nmos")
+    rect(METAL2, clock_x - COLUMN / 2, low - 0.2, clock_x + COLUMN / 2, high + 0.2)
+    for y in (high, low):
+        via(VIA2, clock_x, y, None, METAL3)
+    bus_taps.setdefault((net, high), []).append(clock_x)
+    bus_taps.setdefault((net, low), []).append(clock_x)
+    middle = (high + low) / 2
+    pin(METAL2_PIN, METAL2_TEXT, net, clock_x - COLUMN / 2, middle - 0.4, clock_x + COLUMN / 2, middle + 0.4)
+y = track_y("lo_rst", "pmos")
+bus_taps.setdefault(("lo_rst", y), []).append(PIN_X)
+via(VIA2, PIN_X, y, None, METAL3)
+rect(METAL2, PIN_X - 0.25, y - 0.3, PIN_X + 0.25, y + 0.3)
+pin(METAL2_PIN, METAL2_TEXT, "lo_rst", PIN_X - 0.25, y - 0.3, PIN_X + 0.25, y + 0.3)
 
 # Run every bus over its taps; the four NOR input buses span the whole slice row alike
 slice_end = max(outputs.values())
@@ -412,7 +457,7 @@ for (net, y), taps in bus_taps.items():
     left, right = min(taps) - 0.3, max(taps) + 0.3
     for (other, other_y), (other_left, other_right) in spans.items():
         assert other_y != y or right < other_left - 0.3 or left > other_right + 0.3, \
-            "buses %s and %s overlap on one track" % (net, other)
+            "buses %s and %s overlap on one track: %s, %s" % (net, other, (left, right), spans[(other, other_y)])
     spans[(net, y)] = (left, right)
     rect(METAL3, left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
 print("lo_quadrature: %d bus segments, NOR input buses %.1f um each" % (
