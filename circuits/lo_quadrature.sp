@@ -8,22 +8,25 @@
 * at the outputs. Master M = xm (xbm its complement) follows the slave while clk_p is high,
 * slave S = xbs (xs its complement) follows the master while clk_n is high; the crossed feedback
 * (xm from xbs, xbm from xs) makes it toggle. M and S are the LO's 0 and 90 degree square waves.
-XPCM1 M1_p clk_n vdd vdd sg13_lv_pmos w=4u l=0.13u          $ clock devices at the rails reach 5.5 GHz at ss_cold, at the outputs 4.5 GHz
-XPDM1 xm xbs M1_p vdd sg13_lv_pmos w=3u l=0.13u
-XNDM1 xm xbs M1_n vss sg13_lv_nmos w=1.5u l=0.13u
-XNCM1 M1_n clk_p vss vss sg13_lv_nmos w=2u l=0.13u
-XPCM2 M2_p clk_n vdd vdd sg13_lv_pmos w=4u l=0.13u
-XPDM2 xbm xs M2_p vdd sg13_lv_pmos w=3u l=0.13u
-XNDM2 xbm xs M2_n vss sg13_lv_nmos w=1.5u l=0.13u
-XNCM2 M2_n clk_p vss vss sg13_lv_nmos w=2u l=0.13u
-XPCS1 S1_p clk_p vdd vdd sg13_lv_pmos w=4u l=0.13u
-XPDS1 xs xm S1_p vdd sg13_lv_pmos w=3u l=0.13u
-XNDS1 xs xm S1_n vss sg13_lv_nmos w=1.5u l=0.13u
-XNCS1 S1_n clk_n vss vss sg13_lv_nmos w=2u l=0.13u
-XPCS2 S2_p clk_p vdd vdd sg13_lv_pmos w=4u l=0.13u
-XPDS2 xbs xbm S2_p vdd sg13_lv_pmos w=3u l=0.13u
-XNDS2 xbs xbm S2_n vss sg13_lv_nmos w=1.5u l=0.13u
-XNCS2 S2_n clk_n vss vss sg13_lv_nmos w=2u l=0.13u
+* The clocked inverters are twice their first size, because at 1x the extracted node wiring (9 to
+* 11 fF) slows each latch until the ring settles with xm = xbm and stops dividing at the slow corners.
+* Clock devices at the rails reach 5.5 GHz at ss_cold, at the outputs 4.5 GHz.
+XPCM1 M1_p clk_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2     $ doubled to drive the drawn node wiring
+XPDM1 xm xbs M1_p vdd sg13_lv_pmos w=6u l=0.13u ng=2        $ doubled to drive the drawn node wiring
+XNDM1 xm xbs M1_n vss sg13_lv_nmos w=3u l=0.13u             $ doubled to drive the drawn node wiring
+XNCM1 M1_n clk_p vss vss sg13_lv_nmos w=4u l=0.13u          $ doubled to drive the drawn node wiring
+XPCM2 M2_p clk_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2     $ doubled to drive the drawn node wiring
+XPDM2 xbm xs M2_p vdd sg13_lv_pmos w=6u l=0.13u ng=2        $ doubled to drive the drawn node wiring
+XNDM2 xbm xs M2_n vss sg13_lv_nmos w=3u l=0.13u             $ doubled to drive the drawn node wiring
+XNCM2 M2_n clk_p vss vss sg13_lv_nmos w=4u l=0.13u          $ doubled to drive the drawn node wiring
+XPCS1 S1_p clk_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2     $ doubled to drive the drawn node wiring
+XPDS1 xs xm S1_p vdd sg13_lv_pmos w=6u l=0.13u ng=2         $ doubled to drive the drawn node wiring
+XNDS1 xs xm S1_n vss sg13_lv_nmos w=3u l=0.13u              $ doubled to drive the drawn node wiring
+XNCS1 S1_n clk_n vss vss sg13_lv_nmos w=4u l=0.13u          $ doubled to drive the drawn node wiring
+XPCS2 S2_p clk_p vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2     $ doubled to drive the drawn node wiring
+XPDS2 xbs xbm S2_p vdd sg13_lv_pmos w=6u l=0.13u ng=2       $ doubled to drive the drawn node wiring
+XNDS2 xbs xbm S2_n vss sg13_lv_nmos w=3u l=0.13u            $ doubled to drive the drawn node wiring
+XNCS2 S2_n clk_n vss vss sg13_lv_nmos w=4u l=0.13u          $ doubled to drive the drawn node wiring
 * keepers: minimum cross-coupled inverters, which hold a latch while its clocked inverters are off
 XPKM1 xbm xm vdd vdd sg13_lv_pmos w=0.2u l=0.13u            $ weak, so that the clocked inverters flip it at once
 XNKM1 xbm xm vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -47,35 +50,35 @@ XNRSC rs clk_p vss vss sg13_lv_nmos w=0.5u l=0.13u
 XNRSD xs vss rsd vss sg13_lv_nmos w=0.5u l=0.13u            $ dummy
 XNRSDC rsd clk_n vss vss sg13_lv_nmos w=0.5u l=0.13u        $ dummy
 
-* Isolation: four inverters a divider node, P/N 2 and growing about threefold, so that the divider
-* sees 0.9 um of gate and each NOR input gets sharp edges. The even count keeps each level, and
+* Isolation: four inverters a divider node, P/N 2, the first two alike and then growing about
+* threefold, so that the divider sees 1.8 um of gate and each NOR input gets sharp edges. The even count keeps each level, and
 * pairs of like stages cancel their rise and fall delays between the complementary signals.
-XPI1xm i1xm xm vdd vdd sg13_lv_pmos w=0.6u l=0.13u          $ first stage, the only load on the divider node
-XNI1xm i1xm xm vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPI1xm i1xm xm vdd vdd sg13_lv_pmos w=1.2u l=0.13u          $ doubled to drive its lane to the chain
+XNI1xm i1xm xm vss vss sg13_lv_nmos w=0.6u l=0.13u          $ doubled with the PMOS
 XPI2xm i2xm i1xm vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XNI2xm i2xm i1xm vss vss sg13_lv_nmos w=0.6u l=0.13u
 XPI3xm i3xm i2xm vdd vdd sg13_lv_pmos w=3.6u l=0.13u
 XNI3xm i3xm i2xm vss vss sg13_lv_nmos w=1.8u l=0.13u
 XPI4xm i4xm i3xm vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2   $ drives two NOR inputs
 XNI4xm i4xm i3xm vss vss sg13_lv_nmos w=4.8u l=0.13u
-XPI1xbm i1xbm xbm vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XNI1xbm i1xbm xbm vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPI1xbm i1xbm xbm vdd vdd sg13_lv_pmos w=1.2u l=0.13u       $ doubled to drive its lane to the chain
+XNI1xbm i1xbm xbm vss vss sg13_lv_nmos w=0.6u l=0.13u       $ doubled with the PMOS
 XPI2xbm i2xbm i1xbm vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XNI2xbm i2xbm i1xbm vss vss sg13_lv_nmos w=0.6u l=0.13u
 XPI3xbm i3xbm i2xbm vdd vdd sg13_lv_pmos w=3.6u l=0.13u
 XNI3xbm i3xbm i2xbm vss vss sg13_lv_nmos w=1.8u l=0.13u
 XPI4xbm i4xbm i3xbm vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
 XNI4xbm i4xbm i3xbm vss vss sg13_lv_nmos w=4.8u l=0.13u
-XPI1xs i1xs xs vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XNI1xs i1xs xs vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPI1xs i1xs xs vdd vdd sg13_lv_pmos w=1.2u l=0.13u          $ doubled to drive its lane to the chain
+XNI1xs i1xs xs vss vss sg13_lv_nmos w=0.6u l=0.13u          $ doubled with the PMOS
 XPI2xs i2xs i1xs vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XNI2xs i2xs i1xs vss vss sg13_lv_nmos w=0.6u l=0.13u
 XPI3xs i3xs i2xs vdd vdd sg13_lv_pmos w=3.6u l=0.13u
 XNI3xs i3xs i2xs vss vss sg13_lv_nmos w=1.8u l=0.13u
 XPI4xs i4xs i3xs vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=2
 XNI4xs i4xs i3xs vss vss sg13_lv_nmos w=4.8u l=0.13u
-XPI1xbs i1xbs xbs vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XNI1xbs i1xbs xbs vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPI1xbs i1xbs xbs vdd vdd sg13_lv_pmos w=1.2u l=0.13u       $ doubled to drive its lane to the chain
+XNI1xbs i1xbs xbs vss vss sg13_lv_nmos w=0.6u l=0.13u       $ doubled with the PMOS
 XPI2xbs i2xbs i1xbs vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XNI2xbs i2xbs i1xbs vss vss sg13_lv_nmos w=0.6u l=0.13u
 XPI3xbs i3xbs i2xbs vdd vdd sg13_lv_pmos w=3.6u l=0.13u

@@ -38,19 +38,25 @@ NTAP_Y = NTAP_BOTTOM + RAIL / 2
 # NMOS halves at the bottom, and no clock track runs beside a divider node. The divider nodes sit
 # on every other track, because a neighbouring track at the 0.7 um pitch adds about 0.1 fF/um.
 # Only xm and xs lie side by side, and their spans barely overlap.
-TRACKS = {"clk_n": 0, "clk_p": 1, "lo_rst": 2, "xm": 3, "i4xm": 3, "xs": 4, "i4xs": 4,
-          "xbm": 6, "i4xbm": 6, "xbs": 8, "i4xbs": 8}
+# The NOR input buses share no neighbour, because i4xm beside i4xs over the whole slice row
+# coupled 5 fF between two inputs that switch a quarter apart.
+TRACKS = {"clk_n": 0, "clk_p": 1, "lo_rst": 2, "xm": 3, "i4xm": 3, "xs": 4, "i4xs": 5,
+          "xbm": 6, "i4xbm": 7, "xbs": 8, "i4xbs": 9}
 NMOS_TRACKS = {"clk_p": 10, "clk_n": 11}
 LO_BUSES = ["i4xm", "i4xbm", "i4xs", "i4xbs"]
 
-# Metal2 lanes over the PMOS row carry the first chain stages' outputs from the divider to the
-# chains. The lane of a stage further left lies higher, because it passes over the drops of the
-# others.
+# Metal3 lanes over the PMOS row carry the first chain stages' outputs from the divider to the
+# chains. The chains follow the order of their first stages, so that the lanes come out nearly
+# equal, and they lie at twice the track pitch to keep their coupling small.
 LANES = {"i1xm": 3, "i1xs": 2, "i1xbs": 1, "i1xbm": 0}
-LANE_BOTTOM = 2.6
+LANE_BOTTOM = 0.9
+LANE_PITCH = 1.4
 
 # Series nodes, joined on Metal1 between the neighbouring stripes of two one-finger devices
-BRIDGED = {"M1_p", "M1_n", "M2_p", "M2_n", "S1_p", "S1_n", "S2_p", "S2_n", "rm", "rmd", "rs", "rsd"}
+BRIDGED = {"M1_n", "M2_n", "S1_n", "S2_n", "rm", "rmd", "rs", "rsd"}
+
+# Series nodes of the two-finger clocked PMOS, on the upper Metal2 level beside the output
+UPPER = {"M1_p", "M2_p", "S1_p", "S2_p"}
 RAILS = {"pmos": "vdd", "nmos": "vss"}
 
 layout = pya.Layout()
@@ -115,7 +121,7 @@ def track_y(net, kind):
 
 
 def lane_y(net):
-    return PMOS_BOTTOM + LANE_BOTTOM + LANES[net] * TRACK_PITCH
+    return PMOS_BOTTOM + LANE_BOTTOM + LANES[net] * LANE_PITCH
 
 
 def device(name, width, fingers, even, odd, gate):
@@ -132,10 +138,10 @@ def inverter(name, pmos_width, nmos_width, output, gate):
 
 def clocked(tag, output, data, pmos_clock, nmos_clock, flip=False):
     """Clock column and data column of one clocked inverter, the data device at the output."""
-    clock = (device("XPC" + tag, 4.0, 1, "vdd", tag + "_p", pmos_clock),
-             device("XNC" + tag, 2.0, 1, "vss", tag + "_n", nmos_clock))
-    data_pair = (device("XPD" + tag, 3.0, 1, tag + "_p", output, data),
-                 device("XND" + tag, 1.5, 1, tag + "_n", output, data))
+    clock = (device("XPC" + tag, 8.0, 2, "vdd", tag + "_p", pmos_clock),
+             device("XNC" + tag, 4.0, 1, "vss", tag + "_n", nmos_clock))
+    data_pair = (device("XPD" + tag, 6.0, 2, tag + "_p", output, data),
+                 device("XND" + tag, 3.0, 1, tag + "_n", output, data))
     if not flip:
         return [(clock, None), (data_pair, output)]
     clock = tuple(dict(entry, nets=entry["nets"][::-1]) for entry in clock)
@@ -154,22 +160,22 @@ DIVIDER = [
     ((None, device("XNRMD", 0.5, 1, "rmd", "xm", "vss")), "xm"),
 ] + clocked("M1", "xm", "xbs", "clk_n", "clk_p", flip=True) + [
     (inverter("KM2", 0.2, 0.15, "xm", "xbm"), "xm"),
-    (inverter("I1xm", 0.6, 0.3, "i1xm", "xm"), "i1xm"),
+    (inverter("I1xm", 1.2, 0.6, "i1xm", "xm"), "i1xm"),
     (inverter("KM1", 0.2, 0.15, "xbm", "xm"), "xbm"),
 ] + clocked("S1", "xs", "xm", "clk_p", "clk_n") + [
     ((None, device("XNRSD", 0.5, 1, "xs", "rsd", "vss")), None),
     nmos_only("XNRSDC", "rsd", "vss", "clk_n"),
     (inverter("KS2", 0.2, 0.15, "xs", "xbs"), "xs"),
-    (inverter("I1xs", 0.6, 0.3, "i1xs", "xs"), "i1xs"),
+    (inverter("I1xs", 1.2, 0.6, "i1xs", "xs"), "i1xs"),
     (inverter("KS1", 0.2, 0.15, "xbs", "xs"), "xbs"),
     nmos_only("XNRS", "xbs", "rs", "lo_rst"),
     nmos_only("XNRSC", "rs", "vss", "clk_p"),
 ] + clocked("S2", "xbs", "xbm", "clk_p", "clk_n") + [
-    (inverter("I1xbs", 0.6, 0.3, "i1xbs", "xbs"), "i1xbs"),
+    (inverter("I1xbs", 1.2, 0.6, "i1xbs", "xbs"), "i1xbs"),
 ] + clocked("M2", "xbm", "xs", "clk_n", "clk_p") + [
     nmos_only("XNRM", "xbm", "rm", "lo_rst"),
     nmos_only("XNRMC", "rm", "vss", "clk_n"),
-    (inverter("I1xbm", 0.6, 0.3, "i1xbm", "xbm"), "i1xbm"),
+    (inverter("I1xbm", 1.2, 0.6, "i1xbm", "xbm"), "i1xbm"),
 ]
 
 
@@ -204,11 +210,11 @@ def slice_columns(phase, start_input, end_input):
     ]
 
 
-# The divider, the four chains in the reverse order of their lanes, then the four slices
+# The divider, the four chains in the order of their first stages, then the four slices
 # Each phase is the NOR of the chain outputs that end and start its quarter.
 SLICES = [(0, "i4xbm", "i4xbs"), (90, "i4xs", "i4xbm"), (180, "i4xm", "i4xs"), (270, "i4xbs", "i4xm")]
 COLUMNS = list(DIVIDER)
-for node in ("xbm", "xbs", "xs", "xm"):
+for node in ("xm", "xs", "xbs", "xbm"):
     COLUMNS += chain(node)
 for phase, start_input, end_input in SLICES:
     COLUMNS += slice_columns(phase, start_input, end_input)
@@ -304,7 +310,7 @@ for index, column in enumerate(placed):
                 continue
 
             # Drop the other stripes onto a Metal2 track and run it to its gap column or its neighbour
-            level = 1 if net.endswith("_i") else 0
+            level = 1 if net.endswith("_i") or net in UPPER else 0
             low, high = level_span(kind, entry["height"], level)
             if high - low > 0.5:
                 rows = cuts(low + 0.05, high - 0.05, CUT, CUT_PITCH)
@@ -418,16 +424,19 @@ for index, column in enumerate(placed):
         high = NTAP_BOTTOM + RAIL + PIN_RUN
         outputs[net] = gap_x
     if net in LANES:
-        high = lane_y(net) + LANE_WIDTH / 2
+        high = lane_y(net) + 0.2
         lane_ends.setdefault(net, []).append(gap_x)
     rect(METAL2, gap_x - COLUMN / 2, low, gap_x + COLUMN / 2, high)
 
 # Run each lane from its first stage to its chain
-for net, ends in lane_ends.items():
+for net, ends in sorted(lane_ends.items()):
     assert len(ends) == 2, "lane %s needs two ends" % net
     y = lane_y(net)
-    assert y + LANE_WIDTH / 2 < PMOS_BOTTOM + PMOS_FINGER_MAX, "lane %s above the PMOS row" % net
-    rect(METAL2, min(ends) - COLUMN / 2, y - LANE_WIDTH / 2, max(ends) + COLUMN / 2, y + LANE_WIDTH / 2)
+    assert y + LANE_WIDTH / 2 < NTAP_BOTTOM, "lane %s over the ntap rail" % net
+    for end in ends:
+        via(VIA2, end, y, None, None)
+    rect(METAL3, min(ends) - COLUMN / 2, y - LANE_WIDTH / 2, max(ends) + COLUMN / 2, y + LANE_WIDTH / 2)
+    print("lo_quadrature: lane %s %.1f um" % (net, max(ends) - min(ends)))
 
 # Lay the left end: each clock's two tracks joined by a Metal2 column, and the input pins
 CLOCK_X = {"clk_n": 0.6, "clk_p": 1.5}
