@@ -428,15 +428,17 @@ for index, column in enumerate(placed):
         lane_ends.setdefault(net, []).append(gap_x)
     rect(METAL2, gap_x - COLUMN / 2, low, gap_x + COLUMN / 2, high)
 
-# Run each lane from its first stage to its chain
+# Run each lane from its first stage to its chain, the shorter ones padded on past their chain
+# Equal lanes load the four first stages alike, which keeps the quarters from skewing.
+lane_length = max(max(ends) - min(ends) for ends in lane_ends.values())
 for net, ends in sorted(lane_ends.items()):
     assert len(ends) == 2, "lane %s needs two ends" % net
     y = lane_y(net)
     assert y + LANE_WIDTH / 2 < NTAP_BOTTOM, "lane %s over the ntap rail" % net
     for end in ends:
         via(VIA2, end, y, None, None)
-    rect(METAL3, min(ends) - COLUMN / 2, y - LANE_WIDTH / 2, max(ends) + COLUMN / 2, y + LANE_WIDTH / 2)
-    print("lo_quadrature: lane %s %.1f um" % (net, max(ends) - min(ends)))
+    rect(METAL3, min(ends) - COLUMN / 2, y - LANE_WIDTH / 2, min(ends) + lane_length + COLUMN / 2, y + LANE_WIDTH / 2)
+print("lo_quadrature: four lanes of %.1f um" % lane_length)
 
 # Lay the left end: each clock's two tracks joined by a Metal2 column, and the input pins
 CLOCK_X = {"clk_n": 0.6, "clk_p": 1.5}
@@ -456,11 +458,12 @@ via(VIA2, PIN_X, y, None, METAL3)
 rect(METAL2, PIN_X - 0.25, y - 0.3, PIN_X + 0.25, y + 0.3)
 pin(METAL2_PIN, METAL2_TEXT, "lo_rst", PIN_X - 0.25, y - 0.3, PIN_X + 0.25, y + 0.3)
 
-# Run every bus over its taps; the four NOR input buses span the whole slice row alike
+# Run every bus over its taps; the four NOR input buses span the chains and the slice row alike
 slice_end = max(outputs.values())
+chain_start = min(min(bus_taps[(net, track_y(net, "pmos"))]) for net in LO_BUSES)
 for net in LO_BUSES:
     key = (net, track_y(net, "pmos"))
-    bus_taps[key].append(slice_end)
+    bus_taps[key] += [chain_start, slice_end]
 spans = {}
 for (net, y), taps in bus_taps.items():
     left, right = min(taps) - 0.3, max(taps) + 0.3
