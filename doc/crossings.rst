@@ -36,14 +36,10 @@ That file includes the sign-off configuration and adds the three corners, and it
 Results
 -------
 
-The figures below come from ``make crossings`` of 2026-12-23 on the design of the sign-off run named
-in the README (the model's stretch-IIP3 refusal came after it and touches no bench of this table),
-with ``ds_pairs``, ``mixer_quad`` and ``lo_buffer`` extracted from their layouts. The bandwidth,
-noise and operating-point benches use code 4, as in the sign-off run. In that run the channel
-bench did not finish at any crossing within its 30-minute limit, because it ran at the lowest
-priority beside the sign-off of the same design. It was run again on its own with
-``signoff sim benches/crossings.toml channel --corner ff_hot_low,ss_bcs,ff_wcs``, and its
-figures come from that run.
+The figures below come from ``signoff sim benches/crossings.toml oppoint startup cmfb_loop
+bandwidth twotone channel noise aux_dc --corner ff_hot_low,ss_bcs,ff_wcs`` of 2026-12-24, the I
+channel's part of ``make crossings``, with every leaf of ``joids_i`` extracted from its layout. The
+bandwidth, noise and operating-point benches use code 4, as in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +49,9 @@ figures come from that run.
      - ss_bcs
      - ff_wcs
    * - Conversion gain (dB)
-     - 12.89
-     - 13.09
-     - 14.16
+     - 12.86
+     - 13.04
+     - 14.13
    * - Power (mW)
      - 4.78
      - 5.39
@@ -65,83 +61,84 @@ figures come from that run.
      - 48.8%, 0.43 VDD
      - 49.1%, 0.43 VDD
    * - Bandwidth (MHz)
-     - 283
+     - 282
      - 304
-     - 272
+     - 271
    * - OIP3 at the best code (dBV)
-     - 8.7 (code 7)
-     - 24.1 (code 1)
-     - 19.1 (code 4)
+     - 9.1 (code 7)
+     - 30.2 (code 1)
+     - 17.8 (code 4)
    * - OIP3 gain over code 0 (dB)
-     - 5.1
-     - 16.2
-     - 11.8
+     - 5.3
+     - 22.2
+     - 10.5
    * - Residual a3 at the best code
-     - 20%
-     - 2%
-     - 5%
+     - 19%
+     - 0.5%
+     - 7%
    * - OIP3 gain at the fixed code 2 (dB)
      - 1.9
-     - 5.1
-     - 5.2
+     - 4.8
+     - 5.4
    * - OIP3 gain predicted from the DC sweep (dB)
-     - 5.2
-     - 13.4
-     - 12.4
-   * - Lowest predicted OIP3 gain, 30 mismatch samples (dB)
-     - 4.4
+     - 5.5
+     - 15.7
      - 10.9
-     - 10.6
+   * - Lowest predicted OIP3 gain, 30 mismatch samples (dB)
+     - 4.6
+     - 12.4
+     - 10.2
    * - IIP2 at the best code, worst and mean of 30 samples (dBm)
-     - 31.3, 45.2
-     - 37.3, 52.6
-     - 34.6, 47.1
+     - 35.9, 48.6
+     - 39.7, 53.6
+     - 37.6, 54.8
    * - Noise at 1 MHz (nV/rtHz)
      - 3.78
      - 3.44
      - 3.37
    * - CMFB phase margin (deg)
-     - 87.7
-     - 88.3
-     - 86.6
+     - 87.1
+     - 87.9
+     - 86.1
    * - Main tail after both ramps (uA)
      - 2871
      - 2871
      - 2406
    * - Auxiliary Vsd less 4kT/q and 50 mV (V)
-     - **-0.009**
-     - 0.146
-     - 0.083
+     - **-0.006**
+     - 0.148
+     - 0.086
    * - Main tail Vds less Vdsat (V)
      - 0.139
      - 0.140
      - 0.249
    * - CMFB sinks' Vds less Vdsat (V)
-     - 0.117
-     - 0.257
-     - 0.183
+     - 0.114
+     - 0.255
+     - 0.180
    * - CMFB error pair's tail Vds less Vdsat (V)
-     - 0.169
-     - 0.152
+     - 0.170
+     - 0.153
      - 0.297
    * - CMFB sinks' share of the branch current
-     - 0.46
+     - 0.47
      - 0.29
-     - 0.40
+     - 0.41
    * - Sink gate (V)
-     - 0.397
-     - 0.429
      - 0.364
+     - 0.391
+     - 0.332
    * - Error amplifier output device Vds less Vdsat (V)
-     - 0.103
-     - 0.251
-     - 0.193
+     - 0.136
+     - 0.288
+     - 0.226
 
-Every binding row holds at the crossings, with the figures of the drawn cells within a few tenths
-of those that the release design gave. The auxiliary pair's headroom still misses its budget at
-ff_hot_low by 9 mV at code 4, and it stays listed in ``signoff/pending`` as
-``crossing_ff_hot_low``, out of reach after four recorded designs (design failures). The worst
-IIP2 sample misses the +40 dBm aim at every crossing, as it does at the sign-off corners.
+Every binding row holds at the crossings. The auxiliary pair's headroom still misses its budget
+at ff_hot_low, by 6 mV at code 4 (9 mV before the remaining cells were drawn), and it stays listed
+in ``signoff/pending`` as ``crossing_ff_hot_low``, out of reach after four recorded designs
+(design failures). The worst IIP2 sample misses the +40 dBm aim at every crossing, as it does at
+the sign-off corners. The wider sink fingers lowered the sink gate by 30 to 40 mV, which moved
+the error amplifier's output margin up by 33 to 37 mV.
 
 IQ mode
 -------
