@@ -148,7 +148,9 @@ which includes ``signoff/joids_iq.toml`` and adds the same three corners. The fi
 from ``signoff sim benches/crossings_iq.toml lo_phases divider_range --corner
 ff_hot_low,ss_bcs,ff_wcs`` of 2026-12-24 on the design of the IQ run, with ``mixer_quad``
 extracted as the quads' gate load. The I channel's part of ``make crossings`` was not rerun for
-the IQ mode, whose changes to the I channel move only the order of its bias devices.
+the IQ mode, whose changes to the I channel move only the order of its bias devices. This part has
+not been rerun since ``lo_quadrature`` was drawn and its divider doubled, so its figures are those
+of the schematic LO cell.
 
 .. list-table::
    :header-rows: 1

@@ -454,3 +454,20 @@ the cell is simulated from its layout the fault no longer reaches the simulation
 device would only show in LVS. The fault now ties the injector's gate to vss in the schematic and
 in the layout script alike, and builds the layout. On a copy with the fault applied, ``signoff sim
 signoff/joids.toml startup --corner ss_cold`` read a main tail of 0.003 uA against the row's 100 uA.
+
+lo_quadrature drawn in three attempts
+"""""""""""""""""""""""""""""""""""""
+The first layout drew ``lo_quadrature`` as one row with the divider nodes on Metal3 buses 40 to
+65 um long. Each node carried 14 to 18 fF of wiring, and the extracted divider stopped dividing at
+4 GHz at tt, ss_hot and ss_cold (``signoff run signoff/lo_quadrature.toml``). On the schematic at
+ss_cold, 3 to 6 fF added to each node still divided and 10 fF did not. The second layout placed the
+clocked inverters in ring order with each first chain stage beside its node, which brought the
+nodes to 9 to 11 fF, but the ring still settled with both nodes of a latch equal, and unequal first
+stage lanes skewed the chains until lo90 never rose at tt. The third doubled the clocked inverters
+and the first chain stages in the schematic and gave the lanes one length. The cell's own row then
+passes at the four corners (narrowest quarter 112 ps or more), but with the cell extracted in
+``signoff run signoff/joids_iq.toml`` the quarters are 22.9 to 30.3% wide, adjacent phases overlap
+at ss_hot, ss_cold and ff_cold, the divider reaches only 4.5 GHz at the slow corners, and seven IQ
+rows miss (``signoff/pending``). The cell's row times only the narrowest pulse, so it cannot see
+the overlap, which the IQ mode's ``lo_overlap`` row reads. A compact divider, with a low gate band
+and the set, dummy and keeper stacks drawn as two-finger devices, is still to be drawn.

@@ -28,6 +28,13 @@ simulations. `doc/datasheet.rst` is the page to read before you choose the IP.
 
 ## Results
 
+Every leaf of both modes is now drawn and simulated from its extraction, but the figures in this
+section and in the IQ results below still come from the run named next, before `ds_tails`,
+`ds_loads`, `rf_bias`, `bb_keeper`, `cmfb`, `cm_reference`, `cgm_bias` and `lo_quadrature` were
+drawn, and the README has not yet been rewritten for the drawn cells. With `lo_quadrature`
+extracted, seven rows of the IQ mode miss (overlap, parked phase, divider range, phase, gain
+balance, power and image rejection), and each is listed in `signoff/pending` with its figure.
+
 Every figure in this section comes from the sign-off run of the design as committed here, made by
 `.ci/run` on a clean clone of commit ae098fe on 2026-12-24 (`signoff run` on every configuration in
 `signoff/`), at the four corners of the configuration (tt: 1.2 V, 27 C; ss_hot: 1.08 V, 85 C;
