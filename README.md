@@ -55,8 +55,8 @@ from schematics, and "model" where it comes from the Verilog-A model fitted at t
 | Row | Limit | tt | Worst (corner) | Status | Source |
 |---|---|---|---|---|---|
 | Conversion gain, pins to baseband, -40 dBm | at least 8 dB | 13.63 dB | 12.42 dB (ss_hot) | met | extracted |
-| Baseband -3 dB bandwidth | at least 150 MHz | 294 MHz | 244 MHz (ss_cold) | met | extracted |
-| Baseband OIP3 at the best code | at least +3 dBVpeak | +20.8 dBV (code 2) | +15.0 dBV (ss_cold) | met | extracted |
+| Baseband -3 dB bandwidth, AC from the RF pins, LO parked | at least 150 MHz | 294 MHz | 244 MHz (ss_cold) | met | extracted |
+| Baseband OIP3 at the best code, small-signal intercept from 2 and 4 mV of EMF a tone | at least +3 dBVpeak | +20.8 dBV (code 2) | +15.0 dBV (ss_cold) | met | extracted |
 | OIP3 gain over the auxiliary pair off | at least 4 dB | 13.2 dB | 8.6 dB (ss_cold) | met | extracted |
 | Noise at 1 MHz, baseband input, LO static (.noise estimate) | at most 4 nV/rtHz | 3.40 nV/rtHz | 3.98 nV/rtHz (ss_hot) | met | extracted |
 | CMFB phase margin | at least 55 deg | 87.4 deg | 85.8 deg (ff_cold) | met | extracted |
@@ -68,7 +68,11 @@ from schematics, and "model" where it comes from the Verilog-A model fitted at t
 
 Noise and power are rows at tt alone. Their figures at the other corners come from the same run,
 where the channel bench and a printed-only noise row run at every corner. The gain, bandwidth,
-noise and operating-point benches use code 4, and the OIP3 rows use each corner's best code.
+noise and operating-point benches use code 4, and the OIP3 rows use each corner's best code. Both
+OIP3 rows are the small-signal intercept, fitted to two-tone runs at 2 and 4 mV of differential
+source EMF a tone (-53 and -47 dBm available) with the fifth order removed. Near the cancellation
+the intercept and the OIP3 gain fall at larger tones, and at ff, 85 C and 1.08 V the best code's
+OIP3 gain fails the 4 dB row with tones of -34 dBm available.
 
 The same run holds rows of the project's own, which keep cases found in the design reviews. All
 of them come from the extracted cells, and the model rows from the model against them.
@@ -95,9 +99,11 @@ are new draws of every device, and no cause beyond that has been looked for.
 
 ### Auxiliary code
 
-The code is static, so you choose it once. The table gives the best code that the two-tone search
-finds at each corner, and the OIP3 gain that the typical corner's best code (2) keeps at the
-others, which is what a part trimmed at room temperature gives over temperature.
+The code is a static input, and its best value moves with process, temperature and supply. The
+table gives the best code that the two-tone search finds at each corner, and the `oip3_gain` row
+holds with the best code of each corner. A code chosen once at 27 C and 1.2 V and then held fails
+the 4 dB OIP3 gain at cold and hot corners, on a fast part by more than code 2 does at ff_cold.
+The last column gives the OIP3 gain that code 2, the best code at tt, keeps at each corner.
 
 | Corner | Best code | OIP3 gain at the best code | Residual a3 | OIP3 gain at code 2 |
 |---|---|---|---|---|
@@ -183,8 +189,9 @@ the transistors give -2.5 dBm (slope 3.10 dB/dB, 20.4 dB over the floor) and the
 0.49 dB apart. At the best code no transistor intercept with a 3 dB/dB slope stands clear of
 that bench's floor (design failures), and the best figure, +7.7 dBm at 30 and 40 mV a tone with a
 slope of 4.4 dB/dB, stays listed in `signoff/pending`. The in-band IIP3 that you should use for the
-channel is therefore the transistor figure at code 0 for the pair off, and the model's figure at
-the best code for small signals (a tone of 20 mV of EMF or less), where the cubic holds.
+channel is therefore the transistor figure at code 0 for the pair off. Use the model's in-band
+IIP3 at the best code as a small-signal figure. Near the cancellation the transistors give more
+intermodulation than the model already at -40 dBm a tone.
 
 The other items in `signoff/pending` are the auxiliary pair's headroom at the crossing corner
 ff_hot_low (9 mV short at code 4 in `make crossings` of the design before `ds_pairs` was redrawn,
@@ -218,7 +225,7 @@ while its quad is open. `joids_i` with its 50% `lo_buffer` stays the I-only mode
 |---|---|---|
 | rf_p, rf_n | in | RF pins, DC at vcm through the internal 5 kOhm bias resistors |
 | vcm | out | 0.21 VDD, return for the source's centre tap, which must carry no DC |
-| clk_p, clk_n | in | CMOS clock at twice the LO, 0 to VDD, complementary; divides up to 5.5 GHz at the slow corners |
+| clk_p, clk_n | in | CMOS clock at twice the LO, 0 to VDD, complementary, with edges as sharp as the IQ benches' 20 ps source behind 50 ohm. With `lo_quadrature` extracted the divider divides up to 4.5 GHz at the slow corners with that clock (`signoff/pending`), and there it fails to divide a 4 GHz clock from the kit's CMOS inverters (sg13g2_inv_16), which leaves every phase low. |
 | lo_rst | in | static set of the divider, active high; hold it high at power-up and release it with the clock running |
 | aux0, aux1, aux2 | in | static CMOS code of the auxiliary current, shared by both channels |
 | out_i_p, out_i_n | out | I baseband, 0.5 pF each |
