@@ -72,7 +72,10 @@ noise and operating-point benches use code 4, and the OIP3 rows use each corner'
 OIP3 rows are the small-signal intercept, fitted to two-tone runs at 2 and 4 mV of differential
 source EMF a tone (-53 and -47 dBm available) with the fifth order removed. Near the cancellation
 the intercept and the OIP3 gain fall at larger tones, and at ff, 85 C and 1.08 V the best code's
-OIP3 gain fails the 4 dB row with tones of -34 dBm available.
+OIP3 gain fails the 4 dB row with tones of -34 dBm available. This case, the held code's
+misses under Auxiliary code, the transistors' intermodulation against the model at -40 dBm and the
+IQ divider's failure with a kit-inverter clock come from runs outside the sign-off benches, and no
+bench of CI repeats them.
 
 The same run holds rows of the project's own, which keep cases found in the design reviews. All
 of them come from the extracted cells, and the model rows from the model against them.
@@ -375,6 +378,11 @@ devices (two channels of 230, `lo_quadrature`'s 96 and the shared bias generator
 channel's 275, and `iq_channel` at one corner, 363 to 380 s in the sign-off run, is the longest
 single run of the IQ configuration, so a faster machine with more cores would not shorten its
 share below that. It keeps the channel's 60 ns record, because its IF is the channel's.
+
+With every leaf drawn and extracted, the whole `.ci/run` on a clean clone of 8b043ce on
+2026-12-25 took 89 min 51 s, within the 120-minute limit and three times the 30-minute aim. Its
+channel configuration took 2331 s for the specification check and 1327 s for its faults, and the
+IQ configuration 1127 s and 378 s. The bench times above predate the extracted cells.
 
 Before the IQ mode, the whole `.ci/run` of d88fc14 took 19 min 3 s, and that of 6849991 21 min 19 s on the same
 machine with the same figures, where the design before this work took 71 min in the clean-clone
