@@ -471,3 +471,17 @@ at ss_hot, ss_cold and ff_cold, the divider reaches only 4.5 GHz at the slow cor
 rows miss (``signoff/pending``). The cell's row times only the narrowest pulse, so it cannot see
 the overlap, which the IQ mode's ``lo_overlap`` row reads. A compact divider, with a low gate band
 and the set, dummy and keeper stacks drawn as two-finger devices, is still to be drawn.
+
+CMFB sinks beyond the latch-up reach
+""""""""""""""""""""""""""""""""""""
+The ``cmfb`` layout tied its NMOS row to the substrate only through the ptap rail under the row. The
+tops of the sinks' 20 um fingers stood 21 um from that rail, past the kit's 20 um reach from any
+part of N+ Activ to a substrate tie (LU.b), at one place in each of the eight sink units. The kit's
+KLayout deck, which ``signoff run signoff/cmfb.toml`` runs, did not flag them: its LU.b flags only
+an N+ Activ shape that has no tie within 20 um anywhere, and each unit's shape has the rail within
+reach at its foot. A ptap stripe as tall as the fingers now stands on each side of every sink unit
+and joins the rail. Measured on the drawn cell with a KLayout script kept outside the project, the
+farthest N+ Activ now lies 6.6 um from a tie; ``signoff run signoff/cmfb.toml`` passes, the wiring
+capacitance it extracts rose from 308.0 to 311.3 fF, and ``signoff sim signoff/joids.toml
+cmfb_loop --corner tt`` gave a phase margin of 86.9 deg, as before, and a unity-gain frequency of
+4.8755 MHz against 4.8762 MHz.

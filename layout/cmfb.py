@@ -5,12 +5,20 @@ import os
 import pya
 
 # NMOS row, left to right: name, gate, drain, finger width, length, fingers
-# The sinks are split into units of two fingers and interleaved ABBAABBA.
+# The sinks are split into units of two fingers and interleaved ABBAABBA. A substrate-tie
+# stripe as tall as the fingers stands on each side of every unit: the tops of the 20 um
+# fingers are 21 um above the rail, past the kit's 20 um latch-up reach (LU.b), and with a
+# stripe on both sides every unit sees the same neighbours.
+SINK_FINGER = 20.0
+TIE = ("tie", SINK_FINGER)
 NMOS_ROW = [
     ("XMNbias", "nbias", "tail_gate", 4.0, 2.0, 1),
     ("XMNload", "mirror", "mirror", 6.0, 2.0, 1),
     ("XMNout", "mirror", "sink_gate", 6.0, 2.0, 1),
-] + [("XMsink_" + side, "sink_gate", "sink_" + side, 20.0, 2.0, 2) for side in "pnnppnnp"]
+    TIE,
+]
+for side in "pnnppnnp":
+    NMOS_ROW += [("XMsink_" + side, "sink_gate", "sink_" + side, SINK_FINGER, 2.0, 2), TIE]
 
 # PMOS row, left to right: name, gate, drain, source, finger width, length, fingers
 # The error pair is split into single fingers in a common-centroid ABBA.
@@ -50,6 +58,7 @@ REF_ROWS = [
 UNIT_GAP = 0.6
 RAIL = 1.0
 TAP_GAP = 1.0
+TIE_W = 0.3  # the narrowest ptap stripe that holds a contact
 NMOS_TRACKS = [("mirror", 0.3, 1.1), ("sink_gate", 1.6, 2.4), ("tail_gate", 2.9, 3.7),
                ("sink_p", 8.0, 10.0), ("sink_n", 12.0, 14.0)]
 GATE_TRACKS = [("sink_gate", 21.2, 21.8), ("mirror", 22.2, 22.8), ("nbias", 23.2, 23.8),
@@ -154,11 +163,23 @@ def gate_strap(poly, below, track):
         rect(VIA1, cx - CUT / 2, (track[0] + track[1] - CUT) / 2, cx + CUT / 2, (track[0] + track[1] + CUT) / 2)
 
 
+def substrate_tie(left, upper):
+    """Stand a ptap stripe on the ptap rail from its top edge up to upper, its Metal1 joined to the rail's."""
+    height = upper + TAP_GAP
+    tie = layout.create_cell("ptap1", "SG13_dev", {"w": size(TIE_W), "l": size(height)})
+    top.insert(pya.DCellInstArray(tie.cell_index(), pya.DTrans(pya.DVector(left, -TAP_GAP))))
+    rect(METAL1, left + 0.07, -TAP_GAP - 0.2, left + TIE_W - 0.07, -TAP_GAP + 0.3)
+
+
 def place_row(kind, devices, bottom, track_table, gate_table):
     """Place one transistor row left to right from x = 0; return its right edge and the x span of each track."""
     spans = {}
     x = 0.0
     for device in devices:
+        if device[0] == "tie":
+            substrate_tie(x, bottom + device[1])
+            x += TIE_W + UNIT_GAP
+            continue
         if kind == "nmos":
             _, gate, drain, width, length, fingers = device
             source = "vss"
